@@ -1,0 +1,101 @@
+* one stage of both chains: signal and replica holds, comparator, sample capacitors
+* SIN*/RIN* are the previous followers' outputs, already crossed by the caller.
+.subckt stage_core VDDA VSS SINP SINN SOUTP SOUTN RINP RINN ROUTP ROUTN RST RSTN CMP VCMH VCMC IBS IBR IBC NP NN BIT BITB
+xhold_s VDDA VSS SINP SINN SOUTP SOUTN RST VCMH IBS hold
+xhold_r VDDA VSS RINP RINN ROUTP ROUTN RST VCMH IBR hold
+xcmp VDDA VSS NP NN CMP IBC BIT BITB comparator
+
+* sample capacitors, 32 dacbit units each so that every bit weight is an exact ratio;
+* crossed because every stage inverts
+xcs_p NP SOUTN cap_cmim w=1.29u l=1.29u m=32
+xcs_n NN SOUTP cap_cmim w=1.29u l=1.29u m=32
+
+* node reset on RSTN, which closes after the comparator's deadline: 3 um takes 400 fF to VCMC in 0.08 ns
+xmr_p NP RSTN VCMC VSS sg13_lv_nmos w=3u l=0.13u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmr_n NN RSTN VCMC VSS sg13_lv_nmos w=3u l=0.13u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
+* estimated wiring: followers' n-wells and routes, comparator nodes
+xw_sp SOUTP VSS cparasitic c=25f
+xw_sn SOUTN VSS cparasitic c=25f
+xw_rp ROUTP VSS cparasitic c=25f
+xw_rn ROUTN VSS cparasitic c=25f
+xw_np NP VSS cparasitic c=5f
+xw_nn NN VSS cparasitic c=5f
+.ends stage_core
+
+* dummy load: a capacitor onto a node that is reset with the stage and floats on its own capacitance
+* while the stage holds, so a line sees a full load in reset and a series one in hold, like a DAC line
+.subckt dummy_load VSS LINE RST VCMC cd=20f ce=5f
+xcd D LINE cap_cmim w={sqrt(cd/1.5e-3)} l={sqrt(cd/1.5e-3)} m=1
+xce D VSS cap_cmim w={sqrt(ce/1.5e-3)} l={sqrt(ce/1.5e-3)} m=1
+xmr D RST VCMC VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends dummy_load
+
+.subckt stage1 VDDA VSS SINP SINN SOUTP SOUTN RINP RINN ROUTP ROUTN RST RSTN CMP VCMH VCMC IBS IBR IBC BIT BITB
+xcore VDDA VSS SINP SINN SOUTP SOUTN RINP RINN ROUTP ROUTN RST RSTN CMP VCMH VCMC IBS IBR IBC NP NN BIT BITB stage_core
+
+* the replica lines drive no dac here, so each carries a copy of CS onto a node like N
+xd_p VSS ROUTP RSTN VCMC dummy_load cd=40f ce=12.5f
+xd_n VSS ROUTN RSTN VCMC dummy_load cd=40f ce=12.5f
+.ends stage1
+
+.subckt stage2 VDDA VSS SINP SINN SOUTP SOUTN RINP RINN ROUTP ROUTN RST RSTN CMP VCMH VCMC IBS IBR IBC BIT BITB S21H S21L
+xcore VDDA VSS SINP SINN SOUTP SOUTN RINP RINN ROUTP ROUTN RST RSTN CMP VCMH VCMC IBS IBR IBC NP NN BIT BITB stage_core
+
+* dac: the replica lines crossed like the sample capacitors; bit j has 2^(5-j) units
+xbit1 VSS VCMC RSTN ROUTN ROUTP NP NN S21H S21L dacbit m=16
+.ends stage2
+
+.subckt stage3 VDDA VSS SINP SINN SOUTP SOUTN RINP RINN ROUTP ROUTN RST RSTN CMP VCMH VCMC IBS IBR IBC BIT BITB S31H S31L S32H S32L
+xcore VDDA VSS SINP SINN SOUTP SOUTN RINP RINN ROUTP ROUTN RST RSTN CMP VCMH VCMC IBS IBR IBC NP NN BIT BITB stage_core
+
+* dac: the replica lines crossed like the sample capacitors; bit j has 2^(5-j) units
+xbit1 VSS VCMC RSTN ROUTN ROUTP NP NN S31H S31L dacbit m=16
+xbit2 VSS VCMC RSTN ROUTN ROUTP NP NN S32H S32L dacbit m=8
+
+* the signal lines make up the dac lines' extra load, full in reset and in series in hold
+xd_p VSS SOUTP RSTN VCMC dummy_load cd=20f ce=4f
+xd_n VSS SOUTN RSTN VCMC dummy_load cd=20f ce=4f
+.ends stage3
+
+.subckt stage4 VDDA VSS SINP SINN SOUTP SOUTN RINP RINN ROUTP ROUTN RST RSTN CMP VCMH VCMC IBS IBR IBC BIT BITB S41H S41L S42H S42L S43H S43L
+xcore VDDA VSS SINP SINN SOUTP SOUTN RINP RINN ROUTP ROUTN RST RSTN CMP VCMH VCMC IBS IBR IBC NP NN BIT BITB stage_core
+
+* dac: the replica lines crossed like the sample capacitors; bit j has 2^(5-j) units
+xbit1 VSS VCMC RSTN ROUTN ROUTP NP NN S41H S41L dacbit m=16
+xbit2 VSS VCMC RSTN ROUTN ROUTP NP NN S42H S42L dacbit m=8
+xbit3 VSS VCMC RSTN ROUTN ROUTP NP NN S43H S43L dacbit m=4
+
+* the signal lines make up the dac lines' extra load, full in reset and in series in hold
+xd_p VSS SOUTP RSTN VCMC dummy_load cd=30f ce=9.5f
+xd_n VSS SOUTN RSTN VCMC dummy_load cd=30f ce=9.5f
+.ends stage4
+
+.subckt stage5 VDDA VSS SINP SINN SOUTP SOUTN RINP RINN ROUTP ROUTN RST RSTN CMP VCMH VCMC IBS IBR IBC BIT BITB S51H S51L S52H S52L S53H S53L S54H S54L
+xcore VDDA VSS SINP SINN SOUTP SOUTN RINP RINN ROUTP ROUTN RST RSTN CMP VCMH VCMC IBS IBR IBC NP NN BIT BITB stage_core
+
+* dac: the replica lines crossed like the sample capacitors; bit j has 2^(5-j) units
+xbit1 VSS VCMC RSTN ROUTN ROUTP NP NN S51H S51L dacbit m=16
+xbit2 VSS VCMC RSTN ROUTN ROUTP NP NN S52H S52L dacbit m=8
+xbit3 VSS VCMC RSTN ROUTN ROUTP NP NN S53H S53L dacbit m=4
+xbit4 VSS VCMC RSTN ROUTN ROUTP NP NN S54H S54L dacbit m=2
+
+* the signal lines make up the dac lines' extra load, full in reset and in series in hold
+xd_p VSS SOUTP RSTN VCMC dummy_load cd=35f ce=12.5f
+xd_n VSS SOUTN RSTN VCMC dummy_load cd=35f ce=12.5f
+.ends stage5
+
+.subckt stage6 VDDA VSS SINP SINN SOUTP SOUTN RINP RINN ROUTP ROUTN RST RSTN CMP VCMH VCMC IBS IBR IBC BIT BITB S61H S61L S62H S62L S63H S63L S64H S64L S65H S65L
+xcore VDDA VSS SINP SINN SOUTP SOUTN RINP RINN ROUTP ROUTN RST RSTN CMP VCMH VCMC IBS IBR IBC NP NN BIT BITB stage_core
+
+* dac: the replica lines crossed like the sample capacitors; bit j has 2^(5-j) units
+xbit1 VSS VCMC RSTN ROUTN ROUTP NP NN S61H S61L dacbit m=16
+xbit2 VSS VCMC RSTN ROUTN ROUTP NP NN S62H S62L dacbit m=8
+xbit3 VSS VCMC RSTN ROUTN ROUTP NP NN S63H S63L dacbit m=4
+xbit4 VSS VCMC RSTN ROUTN ROUTP NP NN S64H S64L dacbit m=2
+xbit5 VSS VCMC RSTN ROUTN ROUTP NP NN S65H S65L dacbit m=1
+
+* the signal lines make up the dac lines' extra load, full in reset and in series in hold
+xd_p VSS SOUTP RSTN VCMC dummy_load cd=37.5f ce=14.5f
+xd_n VSS SOUTN RSTN VCMC dummy_load cd=37.5f ce=14.5f
+.ends stage6
