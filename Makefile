@@ -31,8 +31,8 @@ check: test
 	@cat signoff/pending
 
 ramp: netlists
-	signoff sim signoff/adc.toml ramp --corner tt --out build/signoff/ramp
-	python3 benches/plot_linearity.py build/signoff/ramp/spec/ramp/tt/ramp_codes.txt doc/linearity_tt.png
+	signoff sim signoff/adc.toml ramp --corner tt
+	python3 benches/plot_linearity.py build/signoff/adc.sim.ramp/spec/ramp/tt/ramp_codes.txt doc/linearity_tt.png
 
 clean:
 	rm -rf build

@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reviewers who had the specification and the plan
-and worked concrete cases by hand. Their findings R1 to R13 and the later case S1 are listed below with
+and worked concrete cases by hand. Their findings R1 to R13 and the later cases S1 to S3 are listed below with
 the failing case, the fix that the design carries and the run or test that covers it. Figures come from
 the schematic netlists; the run that made each is named in the datasheet.
 
@@ -21,7 +21,7 @@ the schematic netlists; the run that made each is named in the datasheet.
      - fails conversion_nyquist
      - Both selects of the late pair stay off until the bit is final (LA, LB after the deadline latch);
        earlier selects change only while the stage resets.
-     - bench ``latebit``, row ``latebit_weight``; bench ``bitlogic``, row ``logic_errors``
+     - bench ``latebit``, row ``late_bit_weight``; bench ``bitlogic``, row ``logic_errors``
    * - R2
      - The Nyquist check compared codes with the input at the CLK edge, although the sampling instant
        follows it by 0.1 to 0.2 ns: 3 to 6 LSB of error on a perfect converter.
@@ -34,7 +34,7 @@ the schematic netlists; the run that made each is named in the datasheet.
        cost 46 cycles.
      - fails every ramp row
      - DOUT runs freely. The whole converter has no operating point with PD low, so every conversion run
-       ramps the supplies with PD high and releases PD; the converter settles within 20 cycles (41 ns at tt
+       ramps the supplies with PD high and releases PD; the converter settles within 20 cycles (37 ns at tt
        in the wake bench), which is the ramp's pre-roll.
      - bench ``ramp``, row ``ramp_first_code``
    * - R4
@@ -50,7 +50,7 @@ the schematic netlists; the run that made each is named in the datasheet.
      - fails conversion, first_code_error
      - A deadline latch after each comparator feeds both the next DAC and the bit pipeline and forces 0
        if the comparator has not decided; ramp samples at half steps, DC inputs at code centres.
-     - bench ``tie``, row ``tie_failures``; bench ``bitlogic``, row ``logic_errors``
+     - bench ``tie``, row ``tie_codes``; bench ``bitlogic``, row ``logic_errors``
    * - R6
      - Synchroniser flops on a running clock drew several uA, gating CLK by PD alone stopped the
        sequencer, and short PD pulses were missed.
@@ -77,15 +77,16 @@ the schematic netlists; the run that made each is named in the datasheet.
      - About 1,150 whole-converter periods at 10 to 20 s each would not fit CI, and a fault caught by the
        ramp would rerun it at every corner.
      - blocks landing
-     - Circuit faults aim at block benches; chunks no more than the cores signoff gives a bench;
-       ``minutes`` from measured cost; CI time recorded.
-     - seconds per cycle printed by ``ramp`` and ``dynamic``; CI time in the README
+     - Circuit faults aim at block benches; the chunks of a record run side by side as single-thread
+       processes; ``minutes`` from measured cost; CI time recorded.
+     - processor seconds per cycle and per sample printed by ``ramp`` and ``dynamic``; CI time in the
+       README
    * - R10
      - With gain 8 the preamplifier's 0.26 ns time constant left no guard for the late step.
      - fails conversion and INL at ss
      - Preamplifier gain near 5 (0.15 ns), compare edge leading the phase end, a separate budget line for
        the late step.
-     - bench ``latestep``, row ``latestep_residual``
+     - bench ``latestep``, rows ``late_step_residual``, ``late_step_preamp``
    * - R11
      - Parasitics on G and DIBL gave 0.85 per stage; the pair's Miller capacitance cut CS over N total.
      - degrades margin
@@ -98,7 +99,10 @@ the schematic netlists; the run that made each is named in the datasheet.
      - fails dnl and inl
      - Dummy capacitors on the lighter line of each stage, onto a node that is reset with the stage and
        floats while it holds, as N does.
-     - bench ``chains``, row ``replica_gain_ratio``; planted fault ``replica_dummy_left_out``
+     - bench ``chains``, row ``replica_gain_ratio``. A planted fault with the dummies left out was
+       tried and is not caught: at tt the ratio moved by less than 0.01 %, because the dummies are a
+       small part of each line's load at the compare edge. The planted circuit faults are
+       ``follower_bulk_on_vdda`` (row ``stage_gain``) and ``bias_no_startup`` (row ``bias_startup``).
    * - R13
      - Voltage-distributed gate lines of 5 to 14 pF took 134 to 370 ns to charge at ss.
      - fails bias_startup
@@ -110,5 +114,22 @@ the schematic netlists; the run that made each is named in the datasheet.
      - fails conversion at ss
      - The late-bit selects are enabled only after the deadline latch has closed and settled (LA and LB
        rise after WA and WB fall).
-     - bench ``clockgen``, row ``clock_late_after_deadline``; bench ``bitlogic`` (one late decision in
-       its pattern)
+     - bench ``clockgen``, row ``clock_late_after_deadline``; bench ``latestep``, row
+       ``late_select_order``; bench ``bitlogic`` (one late decision in its pattern)
+   * - S2
+     - The comparator offset is held to 2 mV sigma at its node N, where the signal is attenuated. One LSB
+       is about 1.2 mV at N of stage 6, so the 1.7 mV sigma measured there is 1.4 LSB at the input, and
+       a typical die has missing codes while every ramp (run without mismatch) passes.
+     - fails dnl, inl and missing_codes on silicon
+     - Not built yet. Each stage's offset is to be budgeted referred to the input, and every comparator
+       is to get a trim input covering three sigma of that offset, tied to a neutral level until the
+       trim exists and drawn with the comparator.
+     - listed in signoff/pending as ``comparator_trim``
+   * - S3
+     - No run puts the drawn slice back into the chain. A 1 fF imbalance of the reset clock's coupling
+       to the two hold gates of stage 3 is about 5.5 mV, 1 LSB at that stage, and passes DRC, LVS, the
+       decision row and the schematic ramp.
+     - fails dnl and missing_codes after layout
+     - Not built yet. The ramp is to run at every corner with the extracted slice in place of a stage,
+       in both chains so that their gains still match.
+     - listed in signoff/pending as ``slice_extracted_ramp``

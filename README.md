@@ -19,13 +19,27 @@ switches, capacitors and followers as the sample and shares its gain.
 
 ## Results
 
-RESULTS_TABLE
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| DNL, 256-sample ramp, tt | 0.50 LSB | 0.5 LSB | ramp, tt |
+| INL, tt / ss / ff | 0.25 / 7.42 / 0.00 LSB | 1 LSB | ramp, each corner |
+| missing codes, tt / ss / ff | 0 / 44 / 0 | 0 | ramp, each corner |
+| code error, 123 MHz sine, tt | 3 LSB | 1 LSB | dynamic, tt |
+| aperture delay, tt | 0.44 ns | 0 to 0.5 ns | dynamic, tt |
+| power at 250 MS/s, tt | 6.54 mW | 7 mW | dynamic, tt |
+| comparator decision at 5 mV, ss, -40 C | 0.71 ns | 1 ns | comparator, ss |
+| comparator offset sigma, 30 samples, tt | 1.58 mV | 2 mV | offset, tt |
+| PD release to settled code, tt / ss / ff | 37 / 65 / 25 ns | 200 ns | wake, each corner |
+| power-down current, tt | 5.82 uA | 2 uA (stretch) | sleep, tt |
 
-Every figure comes from the schematic (xschem netlists of the leaf cells with junction areas and estimated
-wire loads, SPICE above them) simulated in ngspice 45 with the kit's PSP models; nothing is drawn or
-extracted yet. The run that made each figure is named in the table; the datasheet (doc/datasheet.md) has
-the full set and the conditions. Rows that are not met yet, and parts not built yet, are listed in
-signoff/pending, which CI prints.
+The figures come from the run `signoff run signoff/adc.toml` of 21 December 2026 on this revision. Every
+one is from the schematic (xschem netlists of the leaf cells with junction areas and estimated wire loads,
+SPICE above them) simulated in ngspice 45 with the kit's PSP models; nothing is drawn or extracted yet. The
+slow corner does not convert yet and the sine record comes out 8.5 % small. doc/datasheet.md has the full
+set, and signoff/pending, which CI prints, lists the rows not met and the parts not built yet.
+
+That run's simulations took 96 minutes on 8 cores, other simulations sharing the machine for about 40
+minutes of it, and its planted faults 2 minutes, against the 30 minutes that CI aims at.
 
 ## Sign-off
 

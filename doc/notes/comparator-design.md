@@ -88,3 +88,11 @@ The supply current is 156 uA at tt, 1.2 V and 27 C while CLK is low (IB included
 - The output level follows IB. With the bias cell's line current (2.7 to 8.1 uA over corners) the input pair loses its saturation margin at ff and 105 C (see the note on the bias line).
 - Six comparators take about 1.5 mW at tt, against 1.1 mW for the preamplifiers and 0.3 mW for the latches and deadline latches in the power budget.
 - The offset testbench reads the decision about 1.2 ns after the edge. A compare that decides later reads as 0, as in the chain.
+
+## Offset trim (not built yet)
+
+The offset that matters is the one referred to the converter input. One LSB at the input is about 1.2 mV at N of stage 6 (stage gains and the share of CS at N), so the 1.6 mV sigma measured at N of one comparator is 1.4 LSB there and about 0.6 LSB at stage 1. Each stage's offset is therefore budgeted referred to the input, and every comparator gets a trim input whose range covers three sigma of that offset. Until the trim is built the input is tied to its neutral level, and the drawn comparator carries it, so that adding the trim later changes neither the layout nor the loading of the comparator's nodes.
+
+## Drawn slice in the chain (not built yet)
+
+The drawn middle slice (comparator, hold capacitors, switches and follower) is extracted and run in the 256-sample ramp in place of its stage at every corner, in both the signal and the replica chain so that their gains still match. DRC, LVS and the extracted decision time alone do not show an imbalance between the two hold gates: 1 fF more coupling from the reset clock to one of them is about 5.5 mV, 1 LSB at stage 3.

@@ -36,6 +36,7 @@ The NOR gate on CLK rises through two series PMOS and the NAND inside the clock 
 | TRK, TRKB | output | sampler input switches on, and complement | 20 fF each |
 | SHT, SHTB | output | sampler plate short on, and complement | 20 fF each |
 | CKO | output | output register clock | 20 fF (six flop clock pins) |
+| RNA, RNB | output | odd and even stages' node, DAC and dummy resets and pipeline latch clocks: open with RA and RB, close one sg13g2_dlygate4sd2_1 later | 120 fF each |
 
 In power-down CK is high, so RA, CA, WA, WB, LB, TRK and SHT are low and RB, CB, LA, TRKB, SHTB and CKO are high.
 
@@ -98,7 +99,7 @@ The port order is:
 | Port | Direction | Function |
 |---|---|---|
 | CMP1 to CMP6 | input | comparator k's OUTP |
-| WA, WB, LA, LB, RA, RB, CKO | input | from clkgen |
+| WA, WB, LA, LB, RA, RB, CKO | input | from clkgen; the converter connects RNA and RNB to the pins RA and RB |
 | S{m}{j}H, S{m}{j}L | output | stage m, bit j: H joins the VRN plate to NP (bit 1), L the VRP plate (bit 0) |
 | DOUT5 to DOUT0 | output | offset binary, DOUT5 is stage 1's bit |
 
@@ -108,7 +109,7 @@ Times are in ns from the rising edge at which sample 0 is taken, with the intern
 
 The smallest margins are the late-select enable after its window (late_after_deadline_ns, 0.058 ns at ff -40 C) and the hold of the bit-6 latch on RA, which is the compare lead plus the opening delay of WB (0.15 ns at ff -40 C and 0.25 ns at tt, from the same testbench). The first pipeline latch closes 2 ns less the compare lead and the deadline after DLk has settled, about 0.9 ns at ss 105 C, and every later latch, the alignment latches and the flops have D of hold margin. No race was found between latches, nor between the late selects and the deadline latches. Three timing facts bear on the analog design:
 
-- The earlier selects of a stage switch to the next sample when that stage's reset closes, compare_to_reset after its compare edge, and this is 0.08 to 0.18 ns before its deadline latch closes. The reset switch closes on N at the same moment. A comparator still undecided then resolves with its input reset and its earlier DAC bits changed. The deadline latch still hands the same bit to the DAC and to DOUT, but the 1 LSB bound on a late decision only holds for decisions made before the reset closes.
+- In the converter the pipeline latches are clocked by RNA and RNB, which open with RA and RB and close one delay cell later (0.10 to 0.24 ns after the deadline window closes, clockgen testbench). The earlier selects of a stage therefore switch to the next sample only after its deadline latch has closed and while its node N is held at VCMC, and a comparator keeps its input until the deadline (see the note on the node reset).
 - The late selects come on after the deadline, the late-select delay and the select gate. In the bitlogic testbench at ss -40 C this is 1.24 to 1.30 ns after the previous compare edge, and at ss 105 C the deadline adds about 0.12 ns. The late DAC bit then has 0.70 to 0.76 ns (about 0.6 ns at ss 105 C) to settle before the stage's own compare edge, against 0.85 ns in the plan's phase budget. At ff 105 C it has 1.3 ns.
 - The earlier selects change one inverter delay apart (H first), so both plates of a pair are briefly joined or both open. This happens while the stage resets, with N held at VCMC.
 

@@ -1,0 +1,90 @@
+# sap_adc datasheet
+
+sap_adc is a 6-bit, 250 MS/s successive-approximation pipelined converter in IHP SG13G2, built on the 1.2 V MOS devices for the eye monitor of a PAM4 receiver. Six track-and-hold stages pass each sample down an analog shift register, one stage per clock phase. Every stage owns one comparator and one capacitor DAC, and the DAC of stage k is set by the k - 1 bits already decided. A replica chain of the same cells, clocked alike and fed the reference, drives every DAC, so each threshold has the same gain as the sample it is compared with.
+
+Every figure below comes from the schematic: xschem netlists of the leaf cells with junction areas and estimated wire loads, and SPICE above them, simulated in ngspice 45 with the kit's PSP models. Nothing is drawn or extracted yet. Unless a row says otherwise the figures are from the run `signoff run signoff/adc.toml` of 21 December 2026 on the revision that carries this datasheet; the bench and corner of each figure are named.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDDA, VDDD, VSS | supply | 1.08 to 1.32 V, analog and digital, one ground |
+| INP, INN | input | 0.5 V peak-to-peak differential, common mode 0.5 to 0.7 V |
+| REFP, REFN | input | REFP - REFN = 0.25 V, common mode 0.6 V, constant |
+| CLK | input | 250 MHz, CMOS levels on VDDD |
+| PD | input | high for power-down, asynchronous |
+| DOUT[5:0] | output | offset binary, DOUT[5] is stage 1's bit, four cycles of latency |
+| READY | output | tied low until the wake-up sequencer is built |
+
+## Corners
+
+| Corner | Process | Supply | Temperature | Passives |
+|---|---|---|---|---|
+| tt | typical | 1.2 V | 27 C | typical |
+| ss | slow | 1.08 V | -40 C | worst case |
+| ff | fast | 1.32 V | 105 C | best case |
+
+Rows marked with a temperature sweep also run the named corner at -40 C and 105 C.
+
+## Conversion
+
+| Figure | tt | ss | ff | Limit | Bench |
+|---|---|---|---|---|---|
+| DNL, 256-sample ramp | 0.50 LSB | | | 0.5 LSB at tt | ramp |
+| INL, endpoint fit | 0.25 LSB | 7.42 LSB | 0.00 LSB | 1 LSB | ramp |
+| missing codes | 0 | 44 | 0 | 0 | ramp |
+| largest code error on the ramp | 1 LSB | 9 LSB | 0 LSB | 1 LSB | ramp |
+| largest code error, 123 MHz sine | 3 LSB | | | 1 LSB at tt | dynamic |
+| aperture delay, fitted to the sine | 0.44 ns | | | 0 to 0.5 ns | dynamic |
+| power, converting the sine | 6.54 mW | | | 7 mW at tt | dynamic |
+
+The ramp has 256 samples at half steps, (n + 1/2) FS/256, in four chunks of 64 with 20 samples of pre-roll. Codes are read half a period after each rising CLK edge, four cycles after their sample. The DNL and INL of the typical ramp are plotted in linearity_tt.png. The slow corner does not convert yet: its followers settle 2.8 % short and the bias starts in 104 ns, so the first codes of every chunk are wrong and the thresholds move by several LSB. The sine record comes out 8.5 % small, which the design note on the amplitude loss near Nyquist describes.
+
+![DNL and INL of the 256-sample ramp at tt](linearity_tt.png)
+
+## Comparator
+
+| Figure | Value | Limit | Bench |
+|---|---|---|---|
+| decision at 5 mV overdrive, ss, -40 C and 105 C | 0.71 ns, 0.68 ns | 1 ns | comparator |
+| offset, sigma of 30 mismatch samples, tt | 1.58 mV | 2 mV | offset |
+| input-referred noise, tt, estimate from .noise | 230 uV | 100 uV | comparator_noise |
+| preamplifier output common mode, ss and ff, both temperatures and supplies | 0.245 to 0.311 V | 0.15 to 0.35 V | comparator_op |
+
+Offset is specified at the comparator's node N. Referred to the converter input, the stage-6 comparator's offset is about 1.4 LSB sigma, so the converter needs the offset trim that is planned.
+
+## Track, hold and chains
+
+| Figure | tt | ss | ff | Limit | Bench |
+|---|---|---|---|---|---|
+| stage gain | 0.816 | 0.829 | 0.800 | 0.78 or more | holdstage |
+| settling short of final at the compare edge | 0.35 % | 2.77 % | 0.03 % | 1 % | holdstage |
+| follower headroom | 419 mV | 280 mV | 575 mV | 200 mV or more | holdstage |
+| signal to replica gain difference, stages 2 to 6 | 0.19 % | 1.58 % | 0.02 % | 0.3 % | chains |
+| largest voltage across a sampler or bootstrap device, ff, -40 C | 1.59 V | | | 1.65 V | sampler |
+
+## Bias, references and wake-up
+
+| Figure | tt | ss | ff | Limit | Bench |
+|---|---|---|---|---|---|
+| bias start-up from PD release | 72 ns | 104 ns | 56 ns | 100 ns | bias |
+| largest opened constant-gm loop gain | 0.51 | 0.53 | 0.50 | 0.8 | bias |
+| mean bias line current | 5.09 uA | 2.68 uA | 8.09 uA | 2.5 to 10 uA | bias |
+| VCMH | 0.174 V | 0.157 V | 0.192 V | 0.146 to 0.2 V | bias |
+| VCMC | 0.205 V | 0.185 V | 0.226 V | 0.17 to 0.23 V | bias |
+| both VCM levels within 1 % after PD release | 173 ns | 206 ns | 148 ns | 140 ns | bias |
+| bias and VCM power, awake | 325 uW | | | 200 uW at tt | bias |
+| PD release to a settled code, DC input at a code centre | 37 ns | 65 ns | 25 ns | 200 ns | wake |
+| supply current in power-down, clock running | 5.82 uA | | | 2 uA at tt (stretch) | sleep |
+
+## Clocks
+
+The clock generator's intervals are checked at each corner and at -40, 27 and 105 C (bench clockgen). The reset non-overlap is 0.39 to 0.92 ns against a budget of 0.6 ns, which the slow corner and tt at 105 C exceed. The compare edge leads the reset closing by 0.35 ns or more, and every late-bit select is enabled at least 0.058 ns after its deadline latch closes.
+
+## Simulation cost
+
+One converted cycle of the whole converter costs 17.7 s of one thread at tt, 27.9 s at ss and 18.8 s at ff (60 ns runs, see the design note on simulation cost). In the run named above, the sign-off's simulations took 96 minutes on 8 cores, with other simulations sharing the machine for about 40 minutes of it, and the planted faults 2 minutes. CI aims at 30 minutes, which this run misses.
+
+## Open items
+
+Rows not met and parts not built yet are listed with their figures in signoff/pending, which CI prints.

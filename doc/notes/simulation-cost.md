@@ -1,0 +1,15 @@
+# Cost of the whole-converter runs
+
+The first CI run of the converter did not finish within its two hours. signoff starts each bench run with OMP_NUM_THREADS=1 and runs up to one bench run per core, and the conversion runner took that variable as its own limit, so the four chunks of each ramp ran one after another: 372 cycles in a row at each corner, about 2.9 hours at ss. The sine record ran as one deck of 256 samples and 29 cycles of pre-roll and tail.
+
+The runner now starts every chunk at once, each a single-thread ngspice process in a folder of its own, and the sine record is split into chunks like the ramp. The sine record has 128 samples (63 input cycles, 123 MHz), which visits 128 distinct phases of the input. The tail after the last word is one cycle instead of five.
+
+One thread of this machine (8 cores, 2.0 GHz Xeon) costs the following per simulated cycle of the whole converter, from 60 ns runs that include the wake (gear integration, reltol 1e-3).
+
+| Corner | Seconds per cycle |
+|---|---|
+| tt, 1.2 V, 27 C | 17.7 |
+| ss, 1.08 V, -40 C | 27.9 |
+| ff, 1.32 V, 105 C | 18.8 |
+
+Eight such runs side by side cost 1.01 to 1.05 times as much each, so the machine's cores are shared without loss. About 86 % of the time is spent evaluating the PSP devices; the converter has 1,572 transistors, of which 1,020 are in the kit's logic cells. Trapezoidal integration saved 16 to 20 % but is not used, because the kit's MOS models stop on small time steps more often with it.
