@@ -38,8 +38,10 @@ SPICE above them) simulated in ngspice 45 with the kit's PSP models; nothing is 
 slow corner does not convert yet and the sine record comes out 8.5 % small. doc/datasheet.md has the full
 set, and signoff/pending, which CI prints, lists the rows not met and the parts not built yet.
 
-That run's simulations took 96 minutes on 8 cores, other simulations sharing the machine for about 40
-minutes of it, and its planted faults 2 minutes, against the 30 minutes that CI aims at.
+A whole CI run (`.ci/run` in a clean clone, 8 cores, nothing else running) took 92 minutes: 5,360 s for the
+specification's simulations and 165 s for the planted faults. CI aims at 30 minutes, which this misses.
+The processor time per converted sample of the ramp was 29 s at tt and ff and 41 s at ss, with every
+chunk of every corner running at once.
 
 ## Sign-off
 

@@ -83,7 +83,7 @@ The clock generator's intervals are checked at each corner and at -40, 27 and 10
 
 ## Simulation cost
 
-One converted cycle of the whole converter costs 17.7 s of one thread at tt, 27.9 s at ss and 18.8 s at ff (60 ns runs, see the design note on simulation cost). In the run named above, the sign-off's simulations took 96 minutes on 8 cores, with other simulations sharing the machine for about 40 minutes of it, and the planted faults 2 minutes. CI aims at 30 minutes, which this run misses.
+One converted cycle of the whole converter costs 17.7 s of one thread at tt, 27.9 s at ss and 18.8 s at ff when it runs alone (60 ns runs, see the design note on simulation cost), and 5 to 18 % more while every chunk of every corner runs at once. A whole CI run in a clean clone took 92 minutes on 8 cores, 5,360 s of it for the specification's simulations and 165 s for the planted faults. The ramp cost 29 s of processor time per converted sample at tt and ff and 41 s at ss, pre-roll included. CI aims at 30 minutes, which this misses.
 
 ## Open items
 

@@ -13,3 +13,5 @@ One thread of this machine (8 cores, 2.0 GHz Xeon) costs the following per simul
 | ff, 1.32 V, 105 C | 18.8 |
 
 Eight such runs side by side cost 1.01 to 1.05 times as much each, so the machine's cores are shared without loss. About 86 % of the time is spent evaluating the PSP devices; the converter has 1,572 transistors, of which 1,020 are in the kit's logic cells. Trapezoidal integration saved 16 to 20 % but is not used, because the kit's MOS models stop on small time steps more often with it.
+
+With every chunk of every corner running at once the cost per cycle rose to 20.8 s at tt, 29.2 s at ss and 21.4 s at ff, and a whole CI run in a clean clone took 92 minutes, against the two hours that CI allows and the 30 minutes that it aims at. The long pole is the ramp at ss, whose chunks each take about 45 minutes of processor time. A start from an operating point with PD low would save most of the 20-cycle pre-roll of each chunk, but ngspice reaches that point only by its transient fallback, in 150 s at tt.
