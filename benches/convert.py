@@ -36,6 +36,8 @@ TAIL = 1
 FULL_SCALE = 0.5
 COMMON_MODE = 0.6
 APERTURE_GUESS = 0.2e-9
+# the fit searches twice the range that the aperture row allows, so that a late sampling instant shows
+APERTURE_SEARCH = 1.0e-9
 VECTORS = ["dout5", "dout4", "dout3", "dout2", "dout1", "dout0", "ivdda", "ivddd"]
 FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
                      r"unable to open|undefined parameter|singular matrix", re.I | re.M)
@@ -129,8 +131,8 @@ def words(env, name, count):
 
 def chunked(env, kind, sources_for, count, chunks):
     """Simulate samples 0 .. count-1 in chunks. sources_for(first, cycles) gives a chunk's input sources
-    when its first simulated sample is sample first. Returns each chunk's codes and table, the chunks'
-    total analysis time and their cycles."""
+    when its first simulated sample is sample first. Returns each chunk's codes and table, the processor
+    seconds of all chunks and their cycles."""
     if count % chunks:
         raise ValueError(f"{count} samples do not split into {chunks} equal chunks")
     size = count // chunks
@@ -185,7 +187,8 @@ def dynamic(env, chunks, count, cycles_in):
 
     parts, tables, seconds, cycles = chunked(env, "sine", sources_for, count, chunks)
     codes = np.concatenate(parts)
-    delay, error = fit_aperture(np.arange(count) * PERIOD, codes, amplitude, frequency, full_scale=FULL_SCALE)
+    delay, error = fit_aperture(np.arange(count) * PERIOD, codes, amplitude, frequency, full_scale=FULL_SCALE,
+                                high=APERTURE_SEARCH, steps=1001)
     start, stop = FIRST_EDGE + PREROLL * PERIOD, FIRST_EDGE + (PREROLL + count // chunks) * PERIOD
     vdda, vddd = float(env["SIGNOFF_VDD"]), float(os.environ.get("SIGNOFF_VDDD", env["SIGNOFF_VDD"]))
     power = np.mean([average_power(table["time"], table["ivdda"], vdda, start, stop)

@@ -118,7 +118,7 @@ the schematic netlists; the run that made each is named in the datasheet.
        ``late_select_order``; bench ``bitlogic`` (one late decision in its pattern)
    * - S2
      - The comparator offset is held to 2 mV sigma at its node N, where the signal is attenuated. One LSB
-       is about 1.2 mV at N of stage 6, so the 1.7 mV sigma measured there is 1.4 LSB at the input, and
+       is about 1.2 mV at N of stage 6, so the 1.58 mV sigma of the offset bench (signoff run, tt, schematic) is 1.3 LSB at the input, and
        a typical die has missing codes while every ramp (run without mismatch) passes.
      - fails dnl, inl and missing_codes on silicon
      - Not built yet. Each stage's offset is to be budgeted referred to the input, and every comparator

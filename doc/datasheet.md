@@ -51,7 +51,7 @@ The ramp has 256 samples at half steps, (n + 1/2) FS/256, in four chunks of 64 w
 | input-referred noise, tt, estimate from .noise | 230 uV | 100 uV | comparator_noise |
 | preamplifier output common mode, ss and ff, both temperatures and supplies | 0.245 to 0.311 V | 0.15 to 0.35 V | comparator_op |
 
-Offset is specified at the comparator's node N. Referred to the converter input, the stage-6 comparator's offset is about 1.4 LSB sigma, so the converter needs the offset trim that is planned.
+Offset is specified at the comparator's node N. Referred to the converter input, the stage-6 comparator's offset is about 1.3 LSB sigma, so the converter needs the offset trim that is planned.
 
 ## Track, hold and chains
 

@@ -91,7 +91,7 @@ The supply current is 156 uA at tt, 1.2 V and 27 C while CLK is low (IB included
 
 ## Offset trim (not built yet)
 
-The offset that matters is the one referred to the converter input. One LSB at the input is about 1.2 mV at N of stage 6 (stage gains and the share of CS at N), so the 1.6 mV sigma measured at N of one comparator is 1.4 LSB there and about 0.6 LSB at stage 1. Each stage's offset is therefore budgeted referred to the input, and every comparator gets a trim input whose range covers three sigma of that offset. Until the trim is built the input is tied to its neutral level, and the drawn comparator carries it, so that adding the trim later changes neither the layout nor the loading of the comparator's nodes.
+The offset that matters is the one referred to the converter input. One LSB at the input is about 1.2 mV at N of stage 6 (stage gains and the share of CS at N), so the 1.58 mV sigma that the offset bench gives at N (signoff run at tt, schematic, 30 samples) is 1.3 LSB there and about 0.5 LSB at stage 1. Each stage's offset is therefore budgeted referred to the input, and every comparator gets a trim input whose range covers three sigma of that offset. Until the trim is built the input is tied to its neutral level, and the drawn comparator carries it, so that adding the trim later changes neither the layout nor the loading of the comparator's nodes.
 
 ## Drawn slice in the chain (not built yet)
 

@@ -4,7 +4,7 @@ The first CI run of the converter did not finish within its two hours. signoff s
 
 The runner now starts every chunk at once, each a single-thread ngspice process in a folder of its own, and the sine record is split into chunks like the ramp. The sine record has 128 samples (63 input cycles, 123 MHz), which visits 128 distinct phases of the input. The tail after the last word is one cycle instead of five.
 
-One thread of this machine (8 cores, 2.0 GHz Xeon) costs the following per simulated cycle of the whole converter, from 60 ns runs that include the wake (gear integration, reltol 1e-3).
+One thread of this machine (8 cores, 2.0 GHz Xeon) costs the following per simulated cycle of the whole converter, from 60 ns hand-written decks of the schematic that include the wake (gear integration, reltol 1e-3).
 
 | Corner | Seconds per cycle |
 |---|---|
@@ -14,4 +14,4 @@ One thread of this machine (8 cores, 2.0 GHz Xeon) costs the following per simul
 
 Eight such runs side by side cost 1.01 to 1.05 times as much each, so the machine's cores are shared without loss. About 86 % of the time is spent evaluating the PSP devices; the converter has 1,572 transistors, of which 1,020 are in the kit's logic cells. Trapezoidal integration saved 16 to 20 % but is not used, because the kit's MOS models stop on small time steps more often with it.
 
-With every chunk of every corner running at once the cost per cycle rose to 20.8 s at tt, 29.2 s at ss and 21.4 s at ff, and a whole CI run in a clean clone took 92 minutes, against the two hours that CI allows and the 30 minutes that it aims at. The long pole is the ramp at ss, whose chunks each take about 45 minutes of processor time. A start from an operating point with PD low would save most of the 20-cycle pre-roll of each chunk, but ngspice reaches that point only by its transient fallback, in 150 s at tt.
+In a whole CI run in a clean clone, with every chunk of every corner running at once, the ramp bench measured 20.8 s per cycle at tt, 29.2 s at ss and 21.4 s at ff, and the run took 92 minutes, against the two hours that CI allows and the 30 minutes that it aims at. The long pole is the ramp at ss, whose chunks each take about 45 minutes of processor time. A start from an operating point with PD low would save most of the 20-cycle pre-roll of each chunk, but ngspice reaches that point only by its transient fallback, in 150 s at tt.
