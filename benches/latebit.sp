@@ -94,8 +94,8 @@ xw_s43l s43l 0 cparasitic c=5f
 
 * loads of the stages and logic left out, so the clock edges keep their converter timing:
 * the reset switch gates as devices, the rest estimated
-xg5 vcmc ra vcmc 0 sg13_lv_nmos w=58u l=0.13u ng=1 m=1 as=19.72p ad=19.72p ps=116.68u pd=116.68u $ 58 um: reset gates of stage 5
-xg6 vcmc rb vcmc 0 sg13_lv_nmos w=59.2u l=0.13u ng=1 m=1 as=20.13p ad=20.13p ps=119.08u pd=119.08u $ 59.2 um: reset gates of stage 6
+xg5 vcmc ra vcmc 0 sg13_lv_nmos w=70u l=0.13u ng=1 m=1 as=23.80p ad=23.80p ps=140.68u pd=140.68u $ 70 um: reset gates of stage 5
+xg6 vcmc rb vcmc 0 sg13_lv_nmos w=71.2u l=0.13u ng=1 m=1 as=24.21p ad=24.21p ps=143.08u pd=143.08u $ 71.2 um: reset gates of stage 6
 xl_ra ra 0 cparasitic c=25f
 xl_rb rb 0 cparasitic c=25f
 xl_ca ca 0 cparasitic c=20f

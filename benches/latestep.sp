@@ -91,8 +91,8 @@ xw_s32l s32l 0 cparasitic c=5f
 
 * loads of the stages and logic left out, so the clock edges keep their converter timing:
 * the reset switch gates as devices, the rest estimated
-xg5 vcmc ra vcmc 0 sg13_lv_nmos w=58u l=0.13u ng=1 m=1 as=19.72p ad=19.72p ps=116.68u pd=116.68u $ 58 um: reset gates of stage 5
-xg46 vcmc rb vcmc 0 sg13_lv_nmos w=114.8u l=0.13u ng=1 m=1 as=39.03p ad=39.03p ps=230.28u pd=230.28u $ 114.8 um: reset gates of stages 4 and 6
+xg5 vcmc ra vcmc 0 sg13_lv_nmos w=70u l=0.13u ng=1 m=1 as=23.80p ad=23.80p ps=140.68u pd=140.68u $ 70 um: reset gates of stage 5
+xg46 vcmc rb vcmc 0 sg13_lv_nmos w=138.8u l=0.13u ng=1 m=1 as=47.19p ad=47.19p ps=278.28u pd=278.28u $ 138.8 um: reset gates of stages 4 and 6
 xl_ra ra 0 cparasitic c=25f
 xl_rb rb 0 cparasitic c=30f
 xl_ca ca 0 cparasitic c=20f

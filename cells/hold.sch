@@ -8,8 +8,9 @@ T {hold, P side} 60 -160 0 0 0.3 0.3 {}
 T {hold, N side} 60 240 0 0 0.3 0.3 {}
 T {100 fF: the next stage's load sets the settling;
 share 0.84, kT/C 0.2 mV} 20 50 0 0 0.2 0.2 {}
-T {3 um: G back at VCMH in 0.05 ns, so the previous
-follower's return to R has no slow tail} 240 50 0 0 0.2 0.2 {}
+T {6 um as two fingers around one drain: half the
+resistance of 3 um for the same junction on G,
+because the clamp takes the next sample's tracking current} 240 50 0 0 0.2 0.2 {}
 T {6 x 5 um, L 0.2 um: gm/Id 12 at 125 uA,
 L 0.2 gives 98.6 % settled in 1.5 ns at gain 0.89; bulk on source (own n-well)} 440 50 0 0 0.2 0.2 {}
 T {25 x 2.75 um, L 0.5 um: 125 uA, Vdsat 0.13 V for
@@ -20,8 +21,8 @@ ratio 25 to each source} 880 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 100 0 0 0 {name=C1 model=cap_cmim w=8.16u l=8.16u m=1 spiceprefix=X}
 C {lab_pin.sym} 100 -30 0 0 {name=l1 lab=GP}
 C {lab_pin.sym} 100 30 0 0 {name=l2 lab=INP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=1.02p ad=1.02p ps=6.68u pd=6.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+as=2.04p ad=1.02p ps=13.36u pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 320 -30 0 1 {name=l3 lab=GP}
 C {lab_pin.sym} 280 0 0 0 {name=l4 lab=RST}
@@ -51,8 +52,8 @@ C {lab_pin.sym} 920 0 0 1 {name=l18 lab=VDDA}
 C {sg13g2_pr/cap_cmim.sym} 100 400 0 0 {name=C2 model=cap_cmim w=8.16u l=8.16u m=1 spiceprefix=X}
 C {lab_pin.sym} 100 370 0 0 {name=l21 lab=GN}
 C {lab_pin.sym} 100 430 0 0 {name=l22 lab=INN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=M4 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=1.02p ad=1.02p ps=6.68u pd=6.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=M4 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+as=2.04p ad=1.02p ps=13.36u pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 320 370 0 1 {name=l23 lab=GN}
 C {lab_pin.sym} 280 400 0 0 {name=l24 lab=RST}

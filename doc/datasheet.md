@@ -2,7 +2,7 @@
 
 sap_adc is a 6-bit, 250 MS/s successive-approximation pipelined converter in IHP SG13G2, built on the 1.2 V MOS devices for the eye monitor of a PAM4 receiver. Six track-and-hold stages pass each sample down an analog shift register, one stage per clock phase. Every stage owns one comparator and one capacitor DAC, and the DAC of stage k is set by the k - 1 bits already decided. A replica chain of the same cells, clocked alike and fed the reference, drives every DAC, so each threshold has the same gain as the sample it is compared with.
 
-Every figure below comes from the schematic: xschem netlists of the leaf cells with junction areas and estimated wire loads, and SPICE above them, simulated in ngspice 45 with the kit's PSP models. Nothing is drawn or extracted yet. Unless a row says otherwise the figures are from the run `signoff run signoff/adc.toml` of 21 December 2026 on the revision that carries this datasheet; the bench and corner of each figure are named.
+Every figure below comes from the schematic: xschem netlists of the leaf cells with junction areas and estimated wire loads, and SPICE above them, simulated in ngspice 45 with the kit's PSP models. Nothing is drawn or extracted yet. The ramp at tt and ff, the dynamic record and the track, hold and chain figures come from `signoff sim` runs of those benches on the revision that carries this datasheet (21 December 2026). The other figures come from the run `signoff run signoff/adc.toml` of 21 December 2026 on the revision before the hold clamps were widened; that change does not touch the comparator, bias or clocks. The bench and corner of each figure are named.
 
 ## Ports
 
@@ -31,14 +31,14 @@ Rows marked with a temperature sweep also run the named corner at -40 C and 105 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
 | DNL, 256-sample ramp | 0.50 LSB | | | 0.5 LSB at tt | ramp |
-| INL, endpoint fit | 0.25 LSB | 7.42 LSB | 0.00 LSB | 1 LSB | ramp |
+| INL, endpoint fit | 0.25 LSB | 7.42 LSB | 0.25 LSB | 1 LSB | ramp |
 | missing codes | 0 | 44 | 0 | 0 | ramp |
-| largest code error on the ramp | 1 LSB | 9 LSB | 0 LSB | 1 LSB | ramp |
-| largest code error, 123 MHz sine | 3 LSB | | | 1 LSB at tt | dynamic |
-| aperture delay, fitted to the sine | 0.44 ns | | | 0 to 0.5 ns | dynamic |
-| power, converting the sine | 6.54 mW | | | 7 mW at tt | dynamic |
+| largest code error on the ramp | 1 LSB | 9 LSB | 1 LSB | 1 LSB | ramp |
+| largest code error, 123 MHz sine | 2 LSB | | | 1 LSB at tt | dynamic |
+| aperture delay, fitted to the sine | 0.47 ns | | | 0 to 0.5 ns | dynamic |
+| power, converting the sine | 6.57 mW | | | 7 mW at tt | dynamic |
 
-The ramp has 256 samples at half steps, (n + 1/2) FS/256, in four chunks of 64 with 20 samples of pre-roll. Codes are read half a period after each rising CLK edge, four cycles after their sample. The DNL and INL of the typical ramp are plotted in linearity_tt.png. The slow corner does not convert yet: its followers settle 2.8 % short and the bias starts in 104 ns, so the first codes of every chunk are wrong and the thresholds move by several LSB. The sine record comes out 8.5 % small, which the design note on the amplitude loss near Nyquist describes.
+The ramp has 256 samples at half steps, (n + 1/2) FS/256, in four chunks of 64 with 20 samples of pre-roll. Codes are read half a period after each rising CLK edge, four cycles after their sample. The DNL and INL of the typical ramp are plotted in linearity_tt.png. The slow corner does not convert yet: its followers settle 3.0 % short and the bias starts in 104 ns, so the first codes of every chunk are wrong and the thresholds move by several LSB. The sine record comes out 5.2 % small, because each hold clamp lets a fraction of the next sample into its follower gate, which the design note on the amplitude loss near Nyquist describes.
 
 ![DNL and INL of the 256-sample ramp at tt](linearity_tt.png)
 
@@ -57,10 +57,11 @@ Offset is specified at the comparator's node N. Referred to the converter input,
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
-| stage gain | 0.816 | 0.829 | 0.800 | 0.78 or more | holdstage |
-| settling short of final at the compare edge | 0.35 % | 2.77 % | 0.03 % | 1 % | holdstage |
-| follower headroom | 419 mV | 280 mV | 575 mV | 200 mV or more | holdstage |
-| signal to replica gain difference, stages 2 to 6 | 0.19 % | 1.58 % | 0.02 % | 0.3 % | chains |
+| stage gain | 0.807 | 0.822 | 0.791 | 0.78 or more | holdstage |
+| settling short of final at the compare edge | 0.36 % | 3.03 % | 0.03 % | 1 % | holdstage |
+| follower headroom | 426 mV | 285 mV | 582 mV | 200 mV or more | holdstage |
+| signal to replica gain difference, stages 2 to 6 | 0.21 % | 1.82 % | 0.03 % | 0.3 % | chains |
+| the same, input changing sign every sample | 2.95 % | 18.4 % | 0.53 % | 0.3 % | chains_alternating |
 | largest voltage across a sampler or bootstrap device, ff, -40 C | 1.59 V | | | 1.65 V | sampler |
 
 ## Bias, references and wake-up
@@ -83,7 +84,7 @@ The clock generator's intervals are checked at each corner and at -40, 27 and 10
 
 ## Simulation cost
 
-One converted cycle of the whole converter costs 17.7 s of one thread at tt, 27.9 s at ss and 18.8 s at ff when it runs alone (60 ns runs, see the design note on simulation cost), and 5 to 18 % more while every chunk of every corner runs at once. A whole CI run in a clean clone took 92 minutes on 8 cores, 5,360 s of it for the specification's simulations and 165 s for the planted faults. The ramp cost 29 s of processor time per converted sample at tt and ff and 41 s at ss, pre-roll included. CI aims at 30 minutes, which this misses.
+One converted cycle of the whole converter costs 17.7 s of one thread at tt, 27.9 s at ss and 18.8 s at ff when it runs alone (60 ns runs, see the design note on simulation cost), and 5 to 18 % more while every chunk of every corner runs at once. A whole CI run in a clean clone, of the revision before the hold clamps were widened, took 92 minutes on 8 cores, 5,360 s of it for the specification's simulations and 165 s for the planted faults. The ramp cost 29 s of processor time per converted sample at tt and ff and 41 s at ss, pre-roll included. CI aims at 30 minutes, which this misses.
 
 ## Open items
 
