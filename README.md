@@ -22,29 +22,25 @@ switches, capacitors and followers as the sample and shares its gain.
 | Figure | Value | Limit | Run |
 |---|---|---|---|
 | DNL, 256-sample ramp, tt | 0.50 LSB | 0.5 LSB | ramp, tt |
-| INL, tt / ss / ff | 0.25 / 7.42 / 0.25 LSB | 1 LSB | ramp, each corner |
-| missing codes, tt / ss / ff | 0 / 44 / 0 | 0 | ramp, each corner |
+| INL, tt / ss / ff | 0.25 / 7.88 / 0.25 LSB | 1 LSB | ramp, each corner |
+| missing codes, tt / ss / ff | 0 / 45 / 0 | 0 | ramp, each corner |
 | code error, 123 MHz sine, tt | 2 LSB | 1 LSB | dynamic, tt |
 | aperture delay, tt | 0.47 ns | 0 to 0.5 ns | dynamic, tt |
 | power at 250 MS/s, tt | 6.57 mW | 7 mW | dynamic, tt |
 | comparator decision at 5 mV, ss, -40 C | 0.71 ns | 1 ns | comparator, ss |
 | comparator offset sigma, 30 samples, tt | 1.58 mV | 2 mV | offset, tt |
-| PD release to settled code, tt / ss / ff | 37 / 65 / 25 ns | 200 ns | wake, each corner |
-| power-down current, tt | 5.82 uA | 2 uA (stretch) | sleep, tt |
+| PD release to settled code, tt / ss / ff | 37 / 69 / 25 ns | 200 ns | wake, each corner |
+| power-down current, tt | 5.83 uA | 2 uA (stretch) | sleep, tt |
 
 Every figure is from the schematic (xschem netlists of the leaf cells with junction areas and estimated wire
 loads, SPICE above them) simulated in ngspice 45 with the kit's PSP models; nothing is drawn or extracted
-yet. The ramp at tt and ff and the dynamic record come from `signoff sim` runs of those benches on this
-revision (21 December 2026). The slow-corner ramp, the comparator, wake and power-down figures come from the
-run `signoff run signoff/adc.toml` of 21 December 2026 on the revision before the hold clamps were widened,
-which does not change the comparator. The slow corner does not convert yet and the sine record comes out
-5.2 % small. doc/datasheet.md has the full set, and signoff/pending, which CI prints, lists the rows not met
+yet. The figures come from the run `signoff run signoff/adc.toml` of 21 December 2026, in CI on a clean
+clone, of the circuits and benches in this revision. The slow corner does not convert yet and the sine record comes out 5.2 % small. doc/datasheet.md has the full set, and signoff/pending, which CI prints, lists the rows not met
 and the parts not built yet.
 
-A whole CI run (`.ci/run` in a clean clone, 8 cores, nothing else running) of the revision before the
-hold clamps were widened took 92 minutes: 5,360 s for the
-specification's simulations and 165 s for the planted faults. CI aims at 30 minutes, which this misses.
-The processor time per converted sample of the ramp was 29 s at tt and ff and 41 s at ss, with every
+A whole CI run (`.ci/run` in a clean clone, 8 cores, nothing else running) took 83 minutes: 4,835 s for
+the specification's simulations and 142 s for the planted faults. CI aims at 30 minutes, which this misses.
+The processor time per converted sample of the ramp was 25 s at tt and ff and 36 s at ss, with every
 chunk of every corner running at once.
 
 ## Sign-off

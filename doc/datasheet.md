@@ -2,7 +2,7 @@
 
 sap_adc is a 6-bit, 250 MS/s successive-approximation pipelined converter in IHP SG13G2, built on the 1.2 V MOS devices for the eye monitor of a PAM4 receiver. Six track-and-hold stages pass each sample down an analog shift register, one stage per clock phase. Every stage owns one comparator and one capacitor DAC, and the DAC of stage k is set by the k - 1 bits already decided. A replica chain of the same cells, clocked alike and fed the reference, drives every DAC, so each threshold has the same gain as the sample it is compared with.
 
-Every figure below comes from the schematic: xschem netlists of the leaf cells with junction areas and estimated wire loads, and SPICE above them, simulated in ngspice 45 with the kit's PSP models. Nothing is drawn or extracted yet. The ramp at tt and ff, the dynamic record and the track, hold and chain figures come from `signoff sim` runs of those benches on the revision that carries this datasheet (21 December 2026). The other figures come from the run `signoff run signoff/adc.toml` of 21 December 2026 on the revision before the hold clamps were widened; that change does not touch the comparator, bias or clocks. The bench and corner of each figure are named.
+Every figure below comes from the schematic: xschem netlists of the leaf cells with junction areas and estimated wire loads, and SPICE above them, simulated in ngspice 45 with the kit's PSP models. Nothing is drawn or extracted yet. The figures are from the run `signoff run signoff/adc.toml` of 21 December 2026, in CI on a clean clone, of the circuits and benches that this datasheet describes; the bench and corner of each figure are named.
 
 ## Ports
 
@@ -31,14 +31,14 @@ Rows marked with a temperature sweep also run the named corner at -40 C and 105 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
 | DNL, 256-sample ramp | 0.50 LSB | | | 0.5 LSB at tt | ramp |
-| INL, endpoint fit | 0.25 LSB | 7.42 LSB | 0.25 LSB | 1 LSB | ramp |
-| missing codes | 0 | 44 | 0 | 0 | ramp |
-| largest code error on the ramp | 1 LSB | 9 LSB | 1 LSB | 1 LSB | ramp |
+| INL, endpoint fit | 0.25 LSB | 7.88 LSB | 0.25 LSB | 1 LSB | ramp |
+| missing codes | 0 | 45 | 0 | 0 | ramp |
+| largest code error on the ramp | 1 LSB | 10 LSB | 1 LSB | 1 LSB | ramp |
 | largest code error, 123 MHz sine | 2 LSB | | | 1 LSB at tt | dynamic |
 | aperture delay, fitted to the sine | 0.47 ns | | | 0 to 0.5 ns | dynamic |
 | power, converting the sine | 6.57 mW | | | 7 mW at tt | dynamic |
 
-The ramp has 256 samples at half steps, (n + 1/2) FS/256, in four chunks of 64 with 20 samples of pre-roll. Codes are read half a period after each rising CLK edge, four cycles after their sample. The DNL and INL of the typical ramp are plotted in linearity_tt.png. The slow corner does not convert yet: its followers settle 3.0 % short and the bias starts in 104 ns, so the first codes of every chunk are wrong and the thresholds move by several LSB. The sine record comes out 5.2 % small, because each hold clamp lets a fraction of the next sample into its follower gate, which the design note on the amplitude loss near Nyquist describes.
+The ramp has 256 samples at half steps, (n + 1/2) FS/256, in four chunks of 64 with 20 samples of pre-roll. Codes are read half a period after each rising CLK edge, four cycles after their sample. The DNL and INL of the typical ramp are plotted in linearity_tt.png. The slow corner does not convert yet: its followers settle 3.0 % short and the bias starts in 132 ns, so the first codes of every chunk are wrong and the thresholds move by several LSB. The sine record comes out 5.2 % small, because each hold clamp lets a fraction of the next sample into its follower gate, which the design note on the amplitude loss near Nyquist describes.
 
 ![DNL and INL of the 256-sample ramp at tt](linearity_tt.png)
 
@@ -68,15 +68,15 @@ Offset is specified at the comparator's node N. Referred to the converter input,
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
-| bias start-up from PD release | 72 ns | 104 ns | 56 ns | 100 ns | bias |
+| bias start-up from PD release | 78 ns | 132 ns | 58 ns | 100 ns | bias |
 | largest opened constant-gm loop gain | 0.51 | 0.53 | 0.50 | 0.8 | bias |
 | mean bias line current | 5.09 uA | 2.68 uA | 8.09 uA | 2.5 to 10 uA | bias |
 | VCMH | 0.174 V | 0.157 V | 0.192 V | 0.146 to 0.2 V | bias |
 | VCMC | 0.205 V | 0.185 V | 0.226 V | 0.17 to 0.23 V | bias |
-| both VCM levels within 1 % after PD release | 173 ns | 206 ns | 148 ns | 140 ns | bias |
+| both VCM levels within 1 % after PD release | 278 ns | 221 ns | 278 ns | 140 ns | bias |
 | bias and VCM power, awake | 325 uW | | | 200 uW at tt | bias |
-| PD release to a settled code, DC input at a code centre | 37 ns | 65 ns | 25 ns | 200 ns | wake |
-| supply current in power-down, clock running | 5.82 uA | | | 2 uA at tt (stretch) | sleep |
+| PD release to a settled code, DC input at a code centre | 37 ns | 69 ns | 25 ns | 200 ns | wake |
+| supply current in power-down, clock running | 5.83 uA | | | 2 uA at tt (stretch) | sleep |
 
 ## Clocks
 
@@ -84,7 +84,7 @@ The clock generator's intervals are checked at each corner and at -40, 27 and 10
 
 ## Simulation cost
 
-One converted cycle of the whole converter costs 17.7 s of one thread at tt, 27.9 s at ss and 18.8 s at ff when it runs alone (60 ns runs, see the design note on simulation cost), and 5 to 18 % more while every chunk of every corner runs at once. A whole CI run in a clean clone, of the revision before the hold clamps were widened, took 92 minutes on 8 cores, 5,360 s of it for the specification's simulations and 165 s for the planted faults. The ramp cost 29 s of processor time per converted sample at tt and ff and 41 s at ss, pre-roll included. CI aims at 30 minutes, which this misses.
+One converted cycle of the whole converter costs 17.7 s of one thread at tt, 27.9 s at ss and 18.8 s at ff when it runs alone (60 ns runs, see the design note on simulation cost), and 5 to 18 % more while every chunk of every corner runs at once. A whole CI run in a clean clone took 83 minutes on 8 cores, 4,835 s of it for the specification's simulations and 142 s for the planted faults. The ramp cost 25 s of processor time per converted sample at tt and ff and 36 s at ss, pre-roll included. CI aims at 30 minutes, which this misses.
 
 ## Open items
 

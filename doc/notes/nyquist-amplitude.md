@@ -6,7 +6,7 @@ The dynamic testbench (128 samples of a 123 MHz full-scale sine at tt, schematic
 
 While stage k resets, its follower gate G is held at VCMH by the clamp switch, and stage k - 1 is already settling on the next sample, which reaches G through the hold capacitor. The clamp carries that current, so G sits off VCMH by the clamp's resistance times 100 fF times the slope of the previous follower output. The error is proportional to the next sample and is still present when stage k + 1 compares and when stage k lets go of G. Stage k + 1 therefore holds its own sample less a small fraction of the next one. The replica chain carries the same error, but its next sample equals its present one, so on a ramp the two chains keep the same gain. When the input changes sign from one sample to the next the fraction adds instead of cancelling, and the signal falls behind the replica by about 1.3 % per stage. Stage 1 shows the same effect through the input slope while it tracks (10 mV at its output at 123 MHz).
 
-Two hand-written decks of the whole converter (tt, schematic) gave the same stage gains for the signal and the replica with a staircase of same-sign samples (0.813 and 0.815 at stage 1), and 0.805 against 0.815 with the same samples alternating in sign. The samples were held flat while the sampler tracked, so the input slope played no part.
+Two hand-written decks of the whole converter (tt, schematic) gave the same gain from stage 1 to stage 2 for the signal and the replica with a staircase of same-sign samples (0.813 and 0.815), and 0.805 against 0.815 with the same samples alternating in sign. The samples were held flat while the sampler tracked, so the input slope played no part.
 
 ## Measurements
 
@@ -32,8 +32,8 @@ The loss follows the clamp resistance, with a floor of about 1.2 % that an ideal
 
 Attempt 1 added a 6 um NMOS across the two hold gates of stage 1 alone, closed with the reset. It cut the slope error of stage 1 by five, lowered that stage's gain from 0.80 to 0.77, and left the dynamic record 7.5 % small with a 3 LSB error (signoff sim at tt on a copy, schematic). It was not kept.
 
-Attempt 2 draws each clamp as 6 um in two fingers around one drain, which halves its resistance for the same drain junction on G. The dynamic testbench (signoff sim at tt, schematic, 21 December 2026) then gives a slope of 0.948 and a largest code error of 2 LSB, with the aperture delay fitted at 0.47 ns. The stage gain falls to 0.807 at tt, 0.822 at ss and 0.791 at ff (holdstage testbench, schematic). This change is kept.
+Attempt 2 draws each clamp as 6 um in two fingers around one drain, which halves its resistance for the same drain junction on G. The dynamic testbench (signoff sim at tt, schematic, 21 December 2026) then gives a slope of 0.948 and a largest code error of 2 LSB, with the aperture delay fitted at 0.47 ns. The stage gain falls to 0.807 at tt, 0.822 at ss and 0.791 at ff (holdstage testbench, schematic). The larger clamps also load VCMH more, so in the CI run of 21 December 2026 both VCM levels settled within 1 % in 278 ns at tt instead of 173 ns, and the bias started in 132 ns at ss instead of 104 ns; both rows were already open. This change is kept.
 
-The next step is to release the holds of stages 2 to 6 later, a delay cell after the phase edge and before the other parity's reset closes, while stage 1, the sampler and the compare clocks keep their edges. In the clock generator this opens the even reset and a new late odd reset (for stages 3 and 5) from a tap of the gap's delay chain, which the clockgen testbench put 0.33 ns before the other reset closes at tt. The compare edge then comes before the next stage lets go, so the comparator's kickback on the follower must be shown not to reach the held sample, and the rows on the edge order (clock_compare_lead, clock_phase_skew) must be restated for the new order. This was not built.
+The next step is to release the holds of stages 2 to 6 later, a delay cell after the phase edge and before the other parity's reset closes, while stage 1, the sampler and the compare clocks keep their edges. In the clock generator this opens the even reset and a new late odd reset (for stages 3 and 5) from a tap of the gap's delay chain, which the clockgen testbench (at tt, on a copy) put 0.33 ns before the other reset closes. The compare edge then comes before the next stage lets go, so the comparator's kickback on the follower must be shown not to reach the held sample, and the rows on the edge order (clock_compare_lead, clock_phase_skew) must be restated for the new order. This was not built.
 
 The alternating input is now the chains_alternating testbench, whose row replica_gain_alternating holds the largest signal-to-replica difference of stages 2 to 6 to the same 0.3 % as the constant input's row. With the two-finger clamps it reads 2.95 % at tt (signoff sim, schematic) and stays open with conversion_nyquist, whose figure is 2 LSB.
