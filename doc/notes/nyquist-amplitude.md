@@ -34,6 +34,6 @@ Attempt 1 added a 6 um NMOS across the two hold gates of stage 1 alone, closed w
 
 Attempt 2 draws each clamp as 6 um in two fingers around one drain, which halves its resistance for the same drain junction on G. The dynamic testbench (signoff sim at tt, schematic, 21 December 2026) then gives a slope of 0.948 and a largest code error of 2 LSB, with the aperture delay fitted at 0.47 ns. The stage gain falls to 0.807 at tt, 0.822 at ss and 0.791 at ff (holdstage testbench, schematic). The larger clamps also load VCMH more, so in the CI run of 21 December 2026 both VCM levels settled within 1 % in 278 ns at tt instead of 173 ns, and the bias started in 132 ns at ss instead of 104 ns; both rows were already open. This change is kept.
 
-The next step is to release the holds of stages 2 to 6 later, a delay cell after the phase edge and before the other parity's reset closes, while stage 1, the sampler and the compare clocks keep their edges. In the clock generator this opens the even reset and a new late odd reset (for stages 3 and 5) from a tap of the gap's delay chain, which the clockgen testbench (at tt, on a copy) put 0.33 ns before the other reset closes. The compare edge then comes before the next stage lets go, so the comparator's kickback on the follower must be shown not to reach the held sample, and the rows on the edge order (clock_compare_lead, clock_phase_skew) must be restated for the new order. This was not built.
+Attempt 3 released the holds of stages 2 to 6 later, a delay cell after the phase edge and before the other parity's reset closes, while stage 1, the sampler and the compare clocks keep their edges. In the clock generator this opens the even reset and a new late odd reset (for stages 3 and 5) from a tap of the gap's delay chain, which the clockgen testbench (at tt, on a copy) put 0.33 ns before the other reset closes. The compare edge then comes before the next stage lets go, so the comparator's kickback on the follower must be shown not to reach the held sample, and the rows on the edge order (clock_compare_lead, clock_phase_skew) must be restated for the new order. On a copy with this change (signoff sim of the dynamic testbench at tt, schematic, 21 December 2026) the record kept its amplitude (slope 0.999) and the aperture delay fitted at 0.36 ns, but the largest code error stayed at 2 LSB. The remaining errors sit at the thresholds of stages 1 and 2 (codes 32 for 30.0 and 31 for 34.0, 15 for 17.4 and 47 for 49.9), with the sign of the input slope, which is the tracking error of stage 1 described above. The ramp at tt on the same copy gave a DNL of 0.75 LSB, an INL of 0.66 LSB and one missing code, against 0.50, 0.25 and none without it, so the change was not kept. A held sample that now takes up part of the comparator's kickback would explain this, but it was not checked. The next step is to find what the later release lets into the ramp, then to combine the release with a stronger clamp on stage 1 alone, such as the gate-to-gate switch of attempt 1.
 
-The alternating input is now the chains_alternating testbench, whose row replica_gain_alternating holds the largest signal-to-replica difference of stages 2 to 6 to the same 0.3 % as the constant input's row. With the two-finger clamps it reads 2.95 % at tt (signoff sim, schematic) and stays open with conversion_nyquist, whose figure is 2 LSB.
+The alternating input is now the chains_alternating testbench, whose row replica_gain_alternating holds the largest signal-to-replica difference of stages 2 to 6 to the same 0.3 % as the constant input's row. With the two-finger clamps it reads 2.95 % at tt (signoff sim, schematic) and stays open with conversion_nyquist, whose figure is 2 LSB after three recorded attempts.
