@@ -34,7 +34,7 @@ xbshb shtb sh_ vddd 0 sg13g2_inv_2
 xbca ca ca_ vddd 0 sg13g2_buf_4
 xbcb cb ca_ vddd 0 sg13g2_inv_4
 
-* every select at bit = 1, as for this input
+* every select at bit = 1; the chain outputs, which are all that is measured, do not depend on them
 * node resets as the generator makes them: open with the reset, close a delay cell later
 xdna rna_d ra vddd 0 sg13g2_dlygate4sd2_1
 xnna rna_n ra rna_d vddd 0 sg13g2_nand2_2
@@ -82,11 +82,11 @@ let ds6 = v(s6p) - v(s6n)
 meas tran s6 find ds6 at=84.15n
 let dr6 = v(r6p) - v(r6n)
 meas tran r6 find dr6 at=84.15n
-let e2 = abs(abs(s2 / r2) - 1)
-let e3 = abs(abs(s3 / r3) - 1)
-let e4 = abs(abs(s4 / r4) - 1)
-let e5 = abs(abs(s5 / r5) - 1)
-let e6 = abs(abs(s6 / r6) - 1)
+let e2 = abs(s2 / r2 / sign2 - 1)
+let e3 = abs(s3 / r3 / sign3 - 1)
+let e4 = abs(s4 / r4 / sign4 - 1)
+let e5 = abs(s5 / r5 / sign5 - 1)
+let e6 = abs(s6 / r6 / sign6 - 1)
 let worst = e2
 if e3 > worst
   let worst = e3
@@ -101,6 +101,6 @@ if e6 > worst
   let worst = e6
 end
 let gain_ratio_error_pct = 100 * worst
-let chain_gain = abs(s6 / s1)
+let chain_gain = s6 / s1 / (sign6 * sign1)
 print gain_ratio_error_pct chain_gain
 .endc
