@@ -4,15 +4,20 @@ export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
 CELLS := bootstrap sampler hold dacbit comparator bias vcm
 XSCHEM := xschem --rcfile $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc -n -s -q -x -o build/xschem --tcl 'set undo_type memory'
+VENV := build/venv/installed
+RAMP := build/ramp/spec/ramp/tt/ramp_codes.txt
 
-.PHONY: all setup netlists test check ramp plots clean
+.PHONY: all setup netlists test check ramp clean
 .DELETE_ON_ERROR:
 
 all: netlists
 
-setup:
+setup: $(VENV)
+
+$(VENV):
 	python3 -m venv build/venv
 	build/venv/bin/pip install -q --disable-pip-version-check numpy pytest matplotlib
+	touch $@
 
 netlists: $(CELLS:%=build/xschem/%.spice)
 
@@ -22,7 +27,7 @@ build/xschem/%.spice: cells/%.sch
 	@test -s $@
 	@! grep -n 'IS MISSING\|^\*\*\*\* \|\bnet[0-9][0-9]*\b' $@
 
-test: netlists
+test: setup netlists
 	python3 -m pytest -q measure tests
 
 check: test
@@ -30,9 +35,12 @@ check: test
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-ramp: netlists
-	signoff sim signoff/adc.toml ramp --corner tt
-	python3 benches/plot_linearity.py build/signoff/adc.sim.ramp/spec/ramp/tt/ramp_codes.txt doc/linearity_tt.png
+# signoff sim exits non-zero while a row of the bench is still open, so the plot only needs the codes
+ramp: setup netlists
+	rm -f $(RAMP)
+	signoff sim signoff/adc.toml ramp --corner tt --out build/ramp || test -s $(RAMP)
+	python3 benches/plot_linearity.py $(RAMP) build/linearity_tt.png
+	@echo "plot: build/linearity_tt.png"
 
 clean:
 	rm -rf build

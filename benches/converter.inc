@@ -1,8 +1,8 @@
 * converter on the bench: supplies, clock, power-down and reference through source impedances
-* the supplies ramp up in the first nanosecond with PD high, because the operating point is only found
-* with everything at 0 V
-vdda vdda 0 pwl(0 0 1n {vdd})
-vddd vddd 0 pwl(0 0 1n {vddd})
+* a wake-up run ramps the supplies in the first nanosecond with PD high, because its operating point is
+* only found with everything at 0 V; an awake run (awake=1) starts at full supply from its .ic lines
+vdda vdda 0 pwl(0 {awake * vdd} 1n {vdd})
+vddd vddd 0 pwl(0 {awake * vddd} 1n {vddd})
 
 * clock: 250 MHz with 50 ps edges from 50 ohm
 vclk clk_src 0 pulse(0 {vddd} {clk_start} 50p 50p {clk_half - 50p} {clk_period})

@@ -5,7 +5,7 @@ power-down current with the clock running
 .include ../netlist/clkgen.spice
 .include ../netlist/bitlogic.spice
 .include ../netlist/sap_adc.spice
-.param clk_start=1n clk_half=2n clk_period=4n pd_level={vddd} pd_release=1u vref=0.25
+.param clk_start=1n clk_half=2n clk_period=4n awake=0 pd_level={vddd} pd_release=1u vref=0.25
 .include converter.inc
 vinp inp_src 0 0.6
 vinn inn_src 0 0.6

@@ -6,7 +6,7 @@ wake-up from power-down with a dc input at a code centre
 .include ../netlist/bitlogic.spice
 .include ../netlist/sap_adc.spice
 .param pd_phase=0
-.param clk_start=1n clk_half=2n clk_period=4n pd_level={vddd} pd_release={2n + pd_phase * 1n} vref=0.25
+.param clk_start=1n clk_half=2n clk_period=4n awake=0 pd_level={vddd} pd_release={2n + pd_phase * 1n} vref=0.25
 
 * code 45 of 64: centre at (45.5 / 64 - 0.5) * 0.5 V
 .param vin={(45.5 / 64 - 0.5) * 0.5}

@@ -1,8 +1,5 @@
 """Codes of inputs on and beside the thresholds of bits 1 and 2, against the rule for a tied decision."""
 
-import os
-from pathlib import Path
-
 import numpy as np
 
 from measure.conversion import ideal_codes
@@ -13,8 +10,6 @@ BITS = 6
 PERIOD = 4e-9
 FIRST_EDGE = 1e-9
 LATENCY = 4
-FIRST_SAMPLE = 28
-SAMPLES = 7
 SETTLE_CHECK = 3
 TIE_WIDTH = 5e-6
 TIE_THRESHOLDS = (-0.125, -0.0078125, 0.0, 0.125)
@@ -45,7 +40,7 @@ def tie_failures(inputs, codes, **rule):
     return sum(int(code) not in allowed_codes(value, **rule) for value, code in zip(inputs, codes))
 
 
-def read_samples(path, supply, first=FIRST_SAMPLE, count=SAMPLES, settle=SETTLE_CHECK):
+def read_samples(path, supply, first, count, settle=SETTLE_CHECK):
     """Inputs and codes of samples first .. first+count-1 from a record of the input and DOUT.
 
     Sample k is taken at the CLK edge FIRST_EDGE + k PERIOD and its code is read mid-cycle LATENCY cycles
@@ -61,16 +56,3 @@ def read_samples(path, supply, first=FIRST_SAMPLE, count=SAMPLES, settle=SETTLE_
         found, ideal = [int(word) for word in words[:settle]], [int(code) for code in early]
         raise RecordError(f"the samples before the ties read {found}, not {ideal}, so the ties cannot be judged")
     return inputs[settle:], words[settle:]
-
-
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    supply = float(os.environ["SIGNOFF_VDDD"])
-    inputs, codes = read_samples(folder / "tie.txt", supply)
-    for value, code in zip(inputs, codes):
-        print(f"input {value * 1e3:+.6f} mV: code {code}, allowed {sorted(allowed_codes(value))}")
-    print(f"tie_failures = {tie_failures(inputs, codes)}")
-
-
-if __name__ == "__main__":
-    main()
