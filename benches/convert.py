@@ -142,7 +142,7 @@ def awake_conditions(found):
             levels[f"xadc.xstage{stage}.n{side}"] = vcmc
         for bit in range(1, stage):
             for plate in "abcd":
-                levels[f"xadc.xstage{stage}.xbit{bit}.t{plate}"] = vcmc
+                levels[f"xadc.xstage{stage}.t{bit}{plate}"] = vcmc
         if stage != 2:
             for side in "pn":
                 levels[f"xadc.xstage{stage}.xd_{side}.d"] = vcmc

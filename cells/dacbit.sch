@@ -4,20 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {dacbit: one 2.5 fF unit of a bit's capacitor pairs} 0 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=1.29u l=1.29u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=TA}
-C {lab_pin.sym} 0 30 0 0 {name=l2 lab=VRP}
-T {2.5 fF unit, 1.67 um2: 1/32 of CS} 20 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C2 model=cap_cmim w=1.29u l=1.29u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 170 0 0 {name=l3 lab=TB}
-C {lab_pin.sym} 0 230 0 0 {name=l4 lab=VRN}
-C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=C3 model=cap_cmim w=1.29u l=1.29u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 370 0 0 {name=l5 lab=TC}
-C {lab_pin.sym} 0 430 0 0 {name=l6 lab=VRP}
-C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C4 model=cap_cmim w=1.29u l=1.29u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 570 0 0 {name=l7 lab=TD}
-C {lab_pin.sym} 0 630 0 0 {name=l8 lab=VRN}
+T {dacbit: switches of one unit of a bit's capacitor pairs, plates TA to TD} 0 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -79,9 +66,11 @@ C {lab_pin.sym} 620 600 0 1 {name=l40 lab=VSS}
 C {iopin.sym} -300 -300 0 0 {name=p41 lab=VSS}
 C {iopin.sym} -300 -280 0 0 {name=p42 lab=VCMC}
 C {ipin.sym} -300 -260 0 0 {name=p43 lab=RST}
-C {ipin.sym} -300 -240 0 0 {name=p44 lab=VRP}
-C {ipin.sym} -300 -220 0 0 {name=p45 lab=VRN}
 C {iopin.sym} -300 -200 0 0 {name=p46 lab=NP}
 C {iopin.sym} -300 -180 0 0 {name=p47 lab=NN}
 C {ipin.sym} -300 -160 0 0 {name=p48 lab=SH}
 C {ipin.sym} -300 -140 0 0 {name=p49 lab=SL}
+C {iopin.sym} -300 -120 0 0 {name=p50 lab=TA}
+C {iopin.sym} -300 -100 0 0 {name=p51 lab=TB}
+C {iopin.sym} -300 -80 0 0 {name=p52 lab=TC}
+C {iopin.sym} -300 -60 0 0 {name=p53 lab=TD}
