@@ -214,6 +214,7 @@ vth xlh.vn 0 dc 0.41 ac 1
 vhold xlh.vpg 0 dc 0.65
 
 .control
+set num_threads=1
 save v(vddab) i(vab) i(vav) v(vcmh) v(vcmc) v(xdut.vn) v(xdut.vpg) i(vtf) i(vth)
 save i(vl1) i(vl2) i(vl3) i(vl4) i(vl5) i(vl6) i(vl7) i(vl8) i(vl9) i(vl10) i(vl11) i(vl12) i(vl13) i(vl14) i(vl15) i(vl16) i(vl17) i(vl18)
 save i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7) i(vm8) i(vm9) i(vm10) i(vm11) i(vm12) i(vm13) i(vm14) i(vm15) i(vm16) i(vm17) i(vm18)
@@ -244,18 +245,33 @@ let startup_ns = worst * 1e9
 let line_ua = linesum / 18 * 1e6
 print startup_ns line_ua
 
-* levels, ripple and settling of the references (1 %)
+* levels and ripple of the references
 meas tran hfin avg v(vcmh) from=284n to=300n
 meas tran cfin avg v(vcmc) from=284n to=300n
 meas tran hpp pp v(vcmh) from=284n to=300n
 meas tran cpp pp v(vcmc) from=284n to=300n
-let herr = abs(v(vcmh) - hfin) gt 0.01 * hfin
-let cerr = abs(v(vcmc) - cfin) gt 0.01 * cfin
-let vcm_settle_ns = (vecmax(time * (herr + cerr gt 0)) - tpd) * 1e9
 let vcmh_v = hfin
 let vcmc_v = cfin
 let vcmh_ripple_mv = hpp * 1e3
 let vcmc_ripple_mv = cpp * 1e3
+
+* settling to 1 %, on the levels averaged over one 4 ns clock period
+* Each reset edge dips VCMH for the 0.45 ns in which no reset switch is
+* closed, by as much as the 1 % band at tt and more at ff. That ripple has
+* rows of its own, so the band is applied to the period average.
+linearize v(vcmh) v(vcmc)
+let hint = integ(v(vcmh))
+let cint = integ(v(vcmc))
+let last = length(time) - 1
+let span = 80
+let hav = (hint[span,last] - hint[0,last - span]) / 4e-9
+let cav = (cint[span,last] - cint[0,last - span]) / 4e-9
+let tav = time[span,last]
+let herr = abs(hav - tran1.hfin) gt 0.01 * tran1.hfin
+let cerr = abs(cav - tran1.cfin) gt 0.01 * tran1.cfin
+let settle = (vecmax(tav * (herr + cerr gt 0)) - tran1.tpd) * 1e9
+setplot tran1
+let vcm_settle_ns = tran2.settle
 print vcmh_v vcmc_v vcm_settle_ns vcmh_ripple_mv vcmc_ripple_mv
 
 * supply current of both cells and their lines, awake and in power-down
