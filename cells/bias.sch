@@ -4,27 +4,27 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} 0 -520 0 0 {name=p1 lab=VDDA}
-C {iopin.sym} 0 -500 0 0 {name=p2 lab=VSS}
-C {ipin.sym} 0 -480 0 0 {name=p3 lab=PD}
-C {opin.sym} 0 -460 0 0 {name=p4 lab=IHS1}
-C {opin.sym} 0 -440 0 0 {name=p5 lab=IHS2}
-C {opin.sym} 0 -420 0 0 {name=p6 lab=IHS3}
-C {opin.sym} 0 -400 0 0 {name=p7 lab=IHS4}
-C {opin.sym} 0 -380 0 0 {name=p8 lab=IHS5}
-C {opin.sym} 0 -360 0 0 {name=p9 lab=IHS6}
-C {opin.sym} 0 -340 0 0 {name=p10 lab=IHR1}
-C {opin.sym} 0 -320 0 0 {name=p11 lab=IHR2}
-C {opin.sym} 0 -300 0 0 {name=p12 lab=IHR3}
-C {opin.sym} 0 -280 0 0 {name=p13 lab=IHR4}
-C {opin.sym} 0 -260 0 0 {name=p14 lab=IHR5}
-C {opin.sym} 0 -240 0 0 {name=p15 lab=IHR6}
-C {opin.sym} 0 -220 0 0 {name=p16 lab=IC1}
-C {opin.sym} 0 -200 0 0 {name=p17 lab=IC2}
-C {opin.sym} 0 -180 0 0 {name=p18 lab=IC3}
-C {opin.sym} 0 -160 0 0 {name=p19 lab=IC4}
-C {opin.sym} 0 -140 0 0 {name=p20 lab=IC5}
-C {opin.sym} 0 -120 0 0 {name=p21 lab=IC6}
+C {iopin.sym} 0 -420 0 0 {name=p1 lab=VDDA}
+C {iopin.sym} 0 -400 0 0 {name=p2 lab=VSS}
+C {ipin.sym} 0 -380 0 0 {name=p3 lab=PD}
+C {opin.sym} 0 -360 0 0 {name=p4 lab=IHS1}
+C {opin.sym} 0 -340 0 0 {name=p5 lab=IHS2}
+C {opin.sym} 0 -320 0 0 {name=p6 lab=IHS3}
+C {opin.sym} 0 -300 0 0 {name=p7 lab=IHS4}
+C {opin.sym} 0 -280 0 0 {name=p8 lab=IHS5}
+C {opin.sym} 0 -260 0 0 {name=p9 lab=IHS6}
+C {opin.sym} 0 -240 0 0 {name=p10 lab=IHR1}
+C {opin.sym} 0 -220 0 0 {name=p11 lab=IHR2}
+C {opin.sym} 0 -200 0 0 {name=p12 lab=IHR3}
+C {opin.sym} 0 -180 0 0 {name=p13 lab=IHR4}
+C {opin.sym} 0 -160 0 0 {name=p14 lab=IHR5}
+C {opin.sym} 0 -140 0 0 {name=p15 lab=IHR6}
+C {opin.sym} 0 -120 0 0 {name=p16 lab=IC1}
+C {opin.sym} 0 -100 0 0 {name=p17 lab=IC2}
+C {opin.sym} 0 -80 0 0 {name=p18 lab=IC3}
+C {opin.sym} 0 -60 0 0 {name=p19 lab=IC4}
+C {opin.sym} 0 -40 0 0 {name=p20 lab=IC5}
+C {opin.sym} 0 -20 0 0 {name=p21 lab=IC6}
 T {0.5 um: three small gates} 230 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 100 0 0 {name=MI1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -41,53 +41,57 @@ C {lab_pin.sym} 540 70 0 1 {name=p26 lab=pdb}
 C {lab_pin.sym} 500 100 0 0 {name=p27 lab=PD}
 C {lab_pin.sym} 540 130 0 1 {name=p28 lab=VSS}
 C {lab_pin.sym} 540 100 0 1 {name=p29 lab=VSS}
-T {2.75/0.5 at 5 ua: density of the stage mirrors} 870 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 100 0 0 {name=MP1 l=0.5u w=2.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.935p ad=0.935p ps=6.18u pd=6.18u
+T {1.1/1 um: strong inversion at 5 ua, so the
+current goes nearly as 1/(mobility r^2)} 870 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 100 0 0 {name=MP1 l=1u w=1.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.374p ad=0.374p ps=2.88u pd=2.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 860 70 0 1 {name=p30 lab=VDDA}
 C {lab_pin.sym} 820 100 0 0 {name=p31 lab=vpg}
 C {lab_pin.sym} 860 130 0 1 {name=p32 lab=vpg}
 C {lab_pin.sym} 860 100 0 1 {name=p33 lab=VDDA}
-T {4 x mp1: sets gm = 1/r} 1190 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 100 0 0 {name=MP2 l=0.5u w=2.75u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X
-as=0.935p ad=0.935p ps=6.18u pd=6.18u
+T {16 x mp1: 5 ua with r1} 1190 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 100 0 0 {name=MP2 l=1u w=1.1u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X
+as=0.374p ad=0.374p ps=2.88u pd=2.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1180 70 0 1 {name=p34 lab=vs}
 C {lab_pin.sym} 1140 100 0 0 {name=p35 lab=vpg}
 C {lab_pin.sym} 1180 130 0 1 {name=p36 lab=vn}
 C {lab_pin.sym} 1180 100 0 1 {name=p37 lab=VDDA}
-T {19.4 kohm: 5 ua at tt} 1510 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1480 100 0 0 {name=R1 w=0.5u l=37.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {48 kohm of rsil, +3100 ppm/K: its fall in the cold
+offsets the mobility rise, 5.1 ua lines at tt} 1510 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1480 100 0 0 {name=R1 w=0.5u l=116.5u model=rsil body=VSS spiceprefix=X b=29 m=1}
 C {lab_pin.sym} 1480 70 0 0 {name=p38 lab=VDDA}
 C {lab_pin.sym} 1480 130 0 0 {name=p39 lab=vs}
-T {1/1 um: matches mn2} 1830 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=MN1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+T {4/4 um: L for a matched copy
+at unequal drains} 1830 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=MN1 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1820 70 0 1 {name=p40 lab=vpg}
 C {lab_pin.sym} 1780 100 0 0 {name=p41 lab=vn}
 C {lab_pin.sym} 1820 130 0 1 {name=p42 lab=VSS}
 C {lab_pin.sym} 1820 100 0 1 {name=p43 lab=VSS}
-T {1/1 um: small vn for a fast loop} 230 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=MN2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+T {4/4 um: matches mn1} 230 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=MN2 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 270 0 1 {name=p44 lab=vn}
 C {lab_pin.sym} 180 300 0 0 {name=p45 lab=vn}
 C {lab_pin.sym} 220 330 0 1 {name=p46 lab=VSS}
 C {lab_pin.sym} 220 300 0 1 {name=p47 lab=VSS}
-T {2 x mp1: 10 ua to the line mirror} 550 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 300 0 0 {name=MP3 l=0.5u w=2.75u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
-as=0.935p ad=0.935p ps=6.18u pd=6.18u
+T {1 x mp1: feeds the line mirror} 550 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 300 0 0 {name=MP3 l=1u w=1.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.374p ad=0.374p ps=2.88u pd=2.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 540 270 0 1 {name=p48 lab=VDDA}
 C {lab_pin.sym} 500 300 0 0 {name=p49 lab=vpg}
 C {lab_pin.sym} 540 330 0 1 {name=p50 lab=vo}
 C {lab_pin.sym} 540 300 0 1 {name=p51 lab=VDDA}
-T {2 x sink: 10 ua} 870 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 300 0 0 {name=MN3 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+T {0.5/2 um: vo near the line drains,
+so the copy holds at 1.08 v} 870 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 300 0 0 {name=MN3 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 860 270 0 1 {name=p52 lab=vo}
 C {lab_pin.sym} 820 300 0 0 {name=p53 lab=vo}
@@ -157,145 +161,145 @@ C {lab_pin.sym} 1500 470 0 1 {name=p84 lab=VDDA}
 C {lab_pin.sym} 1460 500 0 0 {name=p85 lab=pdb}
 C {lab_pin.sym} 1500 530 0 1 {name=p86 lab=x}
 C {lab_pin.sym} 1500 500 0 1 {name=p87 lab=VDDA}
-T {1/1 um: 5 ua, 4 % sigma} 1830 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 500 0 0 {name=MO1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+T {0.5/2 um as mn3: 5 ua, 3 % sigma} 1830 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 500 0 0 {name=MO1 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1820 470 0 1 {name=p88 lab=IHS1}
 C {lab_pin.sym} 1780 500 0 0 {name=p89 lab=vo}
 C {lab_pin.sym} 1820 530 0 1 {name=p90 lab=VSS}
 C {lab_pin.sym} 1820 500 0 1 {name=p91 lab=VSS}
-T {1/1 um: 5 ua, 4 % sigma} 230 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 700 0 0 {name=MO2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+T {0.5/2 um as mn3: 5 ua, 3 % sigma} 230 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 700 0 0 {name=MO2 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 670 0 1 {name=p92 lab=IHS2}
 C {lab_pin.sym} 180 700 0 0 {name=p93 lab=vo}
 C {lab_pin.sym} 220 730 0 1 {name=p94 lab=VSS}
 C {lab_pin.sym} 220 700 0 1 {name=p95 lab=VSS}
-T {1/1 um: 5 ua, 4 % sigma} 550 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 700 0 0 {name=MO3 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+T {0.5/2 um as mn3: 5 ua, 3 % sigma} 550 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 700 0 0 {name=MO3 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 540 670 0 1 {name=p96 lab=IHS3}
 C {lab_pin.sym} 500 700 0 0 {name=p97 lab=vo}
 C {lab_pin.sym} 540 730 0 1 {name=p98 lab=VSS}
 C {lab_pin.sym} 540 700 0 1 {name=p99 lab=VSS}
-T {1/1 um: 5 ua, 4 % sigma} 870 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 700 0 0 {name=MO4 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+T {0.5/2 um as mn3: 5 ua, 3 % sigma} 870 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 700 0 0 {name=MO4 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 860 670 0 1 {name=p100 lab=IHS4}
 C {lab_pin.sym} 820 700 0 0 {name=p101 lab=vo}
 C {lab_pin.sym} 860 730 0 1 {name=p102 lab=VSS}
 C {lab_pin.sym} 860 700 0 1 {name=p103 lab=VSS}
-T {1/1 um: 5 ua, 4 % sigma} 1190 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 700 0 0 {name=MO5 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+T {0.5/2 um as mn3: 5 ua, 3 % sigma} 1190 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 700 0 0 {name=MO5 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1180 670 0 1 {name=p104 lab=IHS5}
 C {lab_pin.sym} 1140 700 0 0 {name=p105 lab=vo}
 C {lab_pin.sym} 1180 730 0 1 {name=p106 lab=VSS}
 C {lab_pin.sym} 1180 700 0 1 {name=p107 lab=VSS}
-T {1/1 um: 5 ua, 4 % sigma} 1510 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 700 0 0 {name=MO6 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+T {0.5/2 um as mn3: 5 ua, 3 % sigma} 1510 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 700 0 0 {name=MO6 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1500 670 0 1 {name=p108 lab=IHS6}
 C {lab_pin.sym} 1460 700 0 0 {name=p109 lab=vo}
 C {lab_pin.sym} 1500 730 0 1 {name=p110 lab=VSS}
 C {lab_pin.sym} 1500 700 0 1 {name=p111 lab=VSS}
-T {1/1 um: 5 ua, 4 % sigma} 1830 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 700 0 0 {name=MO7 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+T {0.5/2 um as mn3: 5 ua, 3 % sigma} 1830 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 700 0 0 {name=MO7 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1820 670 0 1 {name=p112 lab=IHR1}
 C {lab_pin.sym} 1780 700 0 0 {name=p113 lab=vo}
 C {lab_pin.sym} 1820 730 0 1 {name=p114 lab=VSS}
 C {lab_pin.sym} 1820 700 0 1 {name=p115 lab=VSS}
-T {1/1 um: 5 ua, 4 % sigma} 230 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 900 0 0 {name=MO8 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+T {0.5/2 um as mn3: 5 ua, 3 % sigma} 230 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 900 0 0 {name=MO8 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 870 0 1 {name=p116 lab=IHR2}
 C {lab_pin.sym} 180 900 0 0 {name=p117 lab=vo}
 C {lab_pin.sym} 220 930 0 1 {name=p118 lab=VSS}
 C {lab_pin.sym} 220 900 0 1 {name=p119 lab=VSS}
-T {1/1 um: 5 ua, 4 % sigma} 550 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 900 0 0 {name=MO9 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+T {0.5/2 um as mn3: 5 ua, 3 % sigma} 550 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 900 0 0 {name=MO9 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 540 870 0 1 {name=p120 lab=IHR3}
 C {lab_pin.sym} 500 900 0 0 {name=p121 lab=vo}
 C {lab_pin.sym} 540 930 0 1 {name=p122 lab=VSS}
 C {lab_pin.sym} 540 900 0 1 {name=p123 lab=VSS}
-T {1/1 um: 5 ua, 4 % sigma} 870 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 900 0 0 {name=MO10 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+T {0.5/2 um as mn3: 5 ua, 3 % sigma} 870 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 900 0 0 {name=MO10 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 860 870 0 1 {name=p124 lab=IHR4}
 C {lab_pin.sym} 820 900 0 0 {name=p125 lab=vo}
 C {lab_pin.sym} 860 930 0 1 {name=p126 lab=VSS}
 C {lab_pin.sym} 860 900 0 1 {name=p127 lab=VSS}
-T {1/1 um: 5 ua, 4 % sigma} 1190 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 900 0 0 {name=MO11 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+T {0.5/2 um as mn3: 5 ua, 3 % sigma} 1190 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 900 0 0 {name=MO11 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1180 870 0 1 {name=p128 lab=IHR5}
 C {lab_pin.sym} 1140 900 0 0 {name=p129 lab=vo}
 C {lab_pin.sym} 1180 930 0 1 {name=p130 lab=VSS}
 C {lab_pin.sym} 1180 900 0 1 {name=p131 lab=VSS}
-T {1/1 um: 5 ua, 4 % sigma} 1510 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 900 0 0 {name=MO12 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+T {0.5/2 um as mn3: 5 ua, 3 % sigma} 1510 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 900 0 0 {name=MO12 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1500 870 0 1 {name=p132 lab=IHR6}
 C {lab_pin.sym} 1460 900 0 0 {name=p133 lab=vo}
 C {lab_pin.sym} 1500 930 0 1 {name=p134 lab=VSS}
 C {lab_pin.sym} 1500 900 0 1 {name=p135 lab=VSS}
-T {1/1 um: 5 ua, 4 % sigma} 1830 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 900 0 0 {name=MO13 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+T {0.5/2 um as mn3: 5 ua, 3 % sigma} 1830 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 900 0 0 {name=MO13 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1820 870 0 1 {name=p136 lab=IC1}
 C {lab_pin.sym} 1780 900 0 0 {name=p137 lab=vo}
 C {lab_pin.sym} 1820 930 0 1 {name=p138 lab=VSS}
 C {lab_pin.sym} 1820 900 0 1 {name=p139 lab=VSS}
-T {1/1 um: 5 ua, 4 % sigma} 230 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1100 0 0 {name=MO14 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+T {0.5/2 um as mn3: 5 ua, 3 % sigma} 230 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1100 0 0 {name=MO14 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 1070 0 1 {name=p140 lab=IC2}
 C {lab_pin.sym} 180 1100 0 0 {name=p141 lab=vo}
 C {lab_pin.sym} 220 1130 0 1 {name=p142 lab=VSS}
 C {lab_pin.sym} 220 1100 0 1 {name=p143 lab=VSS}
-T {1/1 um: 5 ua, 4 % sigma} 550 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1100 0 0 {name=MO15 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+T {0.5/2 um as mn3: 5 ua, 3 % sigma} 550 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1100 0 0 {name=MO15 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 540 1070 0 1 {name=p144 lab=IC3}
 C {lab_pin.sym} 500 1100 0 0 {name=p145 lab=vo}
 C {lab_pin.sym} 540 1130 0 1 {name=p146 lab=VSS}
 C {lab_pin.sym} 540 1100 0 1 {name=p147 lab=VSS}
-T {1/1 um: 5 ua, 4 % sigma} 870 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1100 0 0 {name=MO16 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+T {0.5/2 um as mn3: 5 ua, 3 % sigma} 870 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1100 0 0 {name=MO16 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 860 1070 0 1 {name=p148 lab=IC4}
 C {lab_pin.sym} 820 1100 0 0 {name=p149 lab=vo}
 C {lab_pin.sym} 860 1130 0 1 {name=p150 lab=VSS}
 C {lab_pin.sym} 860 1100 0 1 {name=p151 lab=VSS}
-T {1/1 um: 5 ua, 4 % sigma} 1190 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1100 0 0 {name=MO17 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+T {0.5/2 um as mn3: 5 ua, 3 % sigma} 1190 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1100 0 0 {name=MO17 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1180 1070 0 1 {name=p152 lab=IC5}
 C {lab_pin.sym} 1140 1100 0 0 {name=p153 lab=vo}
 C {lab_pin.sym} 1180 1130 0 1 {name=p154 lab=VSS}
 C {lab_pin.sym} 1180 1100 0 1 {name=p155 lab=VSS}
-T {1/1 um: 5 ua, 4 % sigma} 1510 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1100 0 0 {name=MO18 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+T {0.5/2 um as mn3: 5 ua, 3 % sigma} 1510 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1100 0 0 {name=MO18 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1500 1070 0 1 {name=p156 lab=IC6}
 C {lab_pin.sym} 1460 1100 0 0 {name=p157 lab=vo}
