@@ -25,7 +25,7 @@ C {opin.sym} 0 -80 0 0 {name=p18 lab=IC3}
 C {opin.sym} 0 -60 0 0 {name=p19 lab=IC4}
 C {opin.sym} 0 -40 0 0 {name=p20 lab=IC5}
 C {opin.sym} 0 -20 0 0 {name=p21 lab=IC6}
-T {0.5 um: three small gates} 230 90 0 0 0.2 0.2 {}
+T {0.5 um: five small gates and rt} 230 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 100 0 0 {name=MI1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -161,147 +161,229 @@ C {lab_pin.sym} 1500 470 0 1 {name=p84 lab=VDDA}
 C {lab_pin.sym} 1460 500 0 0 {name=p85 lab=pdb}
 C {lab_pin.sym} 1500 530 0 1 {name=p86 lab=x}
 C {lab_pin.sym} 1500 500 0 1 {name=p87 lab=VDDA}
-T {0.5/2 um as mn3: 5 ua, 3 % sigma} 1830 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 500 0 0 {name=MO1 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {49 kohm on ct: the boost ends
+20 to 30 ns after pd falls} 1830 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 500 0 0 {name=RT w=0.5u l=96u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 470 0 0 {name=p88 lab=pdb}
+C {lab_pin.sym} 1800 530 0 0 {name=p89 lab=tb}
+T {0.49 pF} 230 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 700 0 0 {name=CT model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {lab_pin.sym} 200 670 0 0 {name=p90 lab=tb}
+C {lab_pin.sym} 200 730 0 0 {name=p91 lab=VSS}
+T {minimum: clears tb in pd} 550 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 700 0 0 {name=MT1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 540 670 0 1 {name=p92 lab=tb}
+C {lab_pin.sym} 500 700 0 0 {name=p93 lab=PD}
+C {lab_pin.sym} 540 730 0 1 {name=p94 lab=VSS}
+C {lab_pin.sym} 540 700 0 1 {name=p95 lab=VSS}
+T {0.5 um: timer inverter} 870 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 700 0 0 {name=MT2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1820 470 0 1 {name=p88 lab=IHS1}
-C {lab_pin.sym} 1780 500 0 0 {name=p89 lab=vo}
-C {lab_pin.sym} 1820 530 0 1 {name=p90 lab=VSS}
-C {lab_pin.sym} 1820 500 0 1 {name=p91 lab=VSS}
-T {0.5/2 um as mn3: 5 ua, 3 % sigma} 230 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 700 0 0 {name=MO2 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 860 670 0 1 {name=p96 lab=VDDA}
+C {lab_pin.sym} 820 700 0 0 {name=p97 lab=tb}
+C {lab_pin.sym} 860 730 0 1 {name=p98 lab=tbi}
+C {lab_pin.sym} 860 700 0 1 {name=p99 lab=VDDA}
+T {minimum} 1190 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 700 0 0 {name=MT3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1180 670 0 1 {name=p100 lab=tbi}
+C {lab_pin.sym} 1140 700 0 0 {name=p101 lab=tb}
+C {lab_pin.sym} 1180 730 0 1 {name=p102 lab=VSS}
+C {lab_pin.sym} 1180 700 0 1 {name=p103 lab=VSS}
+T {minimum: nand of tbi and pdb} 1510 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 700 0 0 {name=MT4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1500 670 0 1 {name=p104 lab=VDDA}
+C {lab_pin.sym} 1460 700 0 0 {name=p105 lab=tbi}
+C {lab_pin.sym} 1500 730 0 1 {name=p106 lab=boostb}
+C {lab_pin.sym} 1500 700 0 1 {name=p107 lab=VDDA}
+T {minimum} 1830 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 700 0 0 {name=MT5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1820 670 0 1 {name=p108 lab=VDDA}
+C {lab_pin.sym} 1780 700 0 0 {name=p109 lab=pdb}
+C {lab_pin.sym} 1820 730 0 1 {name=p110 lab=boostb}
+C {lab_pin.sym} 1820 700 0 1 {name=p111 lab=VDDA}
+T {0.5 um} 230 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 900 0 0 {name=MT6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 220 670 0 1 {name=p92 lab=IHS2}
-C {lab_pin.sym} 180 700 0 0 {name=p93 lab=vo}
-C {lab_pin.sym} 220 730 0 1 {name=p94 lab=VSS}
-C {lab_pin.sym} 220 700 0 1 {name=p95 lab=VSS}
-T {0.5/2 um as mn3: 5 ua, 3 % sigma} 550 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 700 0 0 {name=MO3 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 220 870 0 1 {name=p112 lab=boostb}
+C {lab_pin.sym} 180 900 0 0 {name=p113 lab=tbi}
+C {lab_pin.sym} 220 930 0 1 {name=p114 lab=st}
+C {lab_pin.sym} 220 900 0 1 {name=p115 lab=VSS}
+T {0.5 um} 550 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 900 0 0 {name=MT7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 540 670 0 1 {name=p96 lab=IHS3}
-C {lab_pin.sym} 500 700 0 0 {name=p97 lab=vo}
-C {lab_pin.sym} 540 730 0 1 {name=p98 lab=VSS}
-C {lab_pin.sym} 540 700 0 1 {name=p99 lab=VSS}
-T {0.5/2 um as mn3: 5 ua, 3 % sigma} 870 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 700 0 0 {name=MO4 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.17p ad=0.17p ps=1.68u pd=1.68u
+C {lab_pin.sym} 540 870 0 1 {name=p116 lab=st}
+C {lab_pin.sym} 500 900 0 0 {name=p117 lab=pdb}
+C {lab_pin.sym} 540 930 0 1 {name=p118 lab=VSS}
+C {lab_pin.sym} 540 900 0 1 {name=p119 lab=VSS}
+T {1 um: boost switch} 870 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 900 0 0 {name=MB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 860 670 0 1 {name=p100 lab=IHS4}
-C {lab_pin.sym} 820 700 0 0 {name=p101 lab=vo}
-C {lab_pin.sym} 860 730 0 1 {name=p102 lab=VSS}
-C {lab_pin.sym} 860 700 0 1 {name=p103 lab=VSS}
-T {0.5/2 um as mn3: 5 ua, 3 % sigma} 1190 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 700 0 0 {name=MO5 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.17p ad=0.17p ps=1.68u pd=1.68u
+C {lab_pin.sym} 860 870 0 1 {name=p120 lab=VDDA}
+C {lab_pin.sym} 820 900 0 0 {name=p121 lab=boostb}
+C {lab_pin.sym} 860 930 0 1 {name=p122 lab=sb}
+C {lab_pin.sym} 860 900 0 1 {name=p123 lab=VDDA}
+T {2 x mp1: about three times the line current
+while the stage mirrors charge} 1190 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 900 0 0 {name=MB2 l=1u w=1.1u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
+as=0.374p ad=0.374p ps=2.88u pd=2.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1180 670 0 1 {name=p104 lab=IHS5}
-C {lab_pin.sym} 1140 700 0 0 {name=p105 lab=vo}
-C {lab_pin.sym} 1180 730 0 1 {name=p106 lab=VSS}
-C {lab_pin.sym} 1180 700 0 1 {name=p107 lab=VSS}
-T {0.5/2 um as mn3: 5 ua, 3 % sigma} 1510 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 700 0 0 {name=MO6 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.17p ad=0.17p ps=1.68u pd=1.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1500 670 0 1 {name=p108 lab=IHS6}
-C {lab_pin.sym} 1460 700 0 0 {name=p109 lab=vo}
-C {lab_pin.sym} 1500 730 0 1 {name=p110 lab=VSS}
-C {lab_pin.sym} 1500 700 0 1 {name=p111 lab=VSS}
-T {0.5/2 um as mn3: 5 ua, 3 % sigma} 1830 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 700 0 0 {name=MO7 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.17p ad=0.17p ps=1.68u pd=1.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1820 670 0 1 {name=p112 lab=IHR1}
-C {lab_pin.sym} 1780 700 0 0 {name=p113 lab=vo}
-C {lab_pin.sym} 1820 730 0 1 {name=p114 lab=VSS}
-C {lab_pin.sym} 1820 700 0 1 {name=p115 lab=VSS}
-T {0.5/2 um as mn3: 5 ua, 3 % sigma} 230 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 900 0 0 {name=MO8 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.17p ad=0.17p ps=1.68u pd=1.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 220 870 0 1 {name=p116 lab=IHR2}
-C {lab_pin.sym} 180 900 0 0 {name=p117 lab=vo}
-C {lab_pin.sym} 220 930 0 1 {name=p118 lab=VSS}
-C {lab_pin.sym} 220 900 0 1 {name=p119 lab=VSS}
-T {0.5/2 um as mn3: 5 ua, 3 % sigma} 550 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 900 0 0 {name=MO9 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.17p ad=0.17p ps=1.68u pd=1.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 540 870 0 1 {name=p120 lab=IHR3}
-C {lab_pin.sym} 500 900 0 0 {name=p121 lab=vo}
-C {lab_pin.sym} 540 930 0 1 {name=p122 lab=VSS}
-C {lab_pin.sym} 540 900 0 1 {name=p123 lab=VSS}
-T {0.5/2 um as mn3: 5 ua, 3 % sigma} 870 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 900 0 0 {name=MO10 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.17p ad=0.17p ps=1.68u pd=1.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 860 870 0 1 {name=p124 lab=IHR4}
-C {lab_pin.sym} 820 900 0 0 {name=p125 lab=vo}
-C {lab_pin.sym} 860 930 0 1 {name=p126 lab=VSS}
-C {lab_pin.sym} 860 900 0 1 {name=p127 lab=VSS}
-T {0.5/2 um as mn3: 5 ua, 3 % sigma} 1190 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 900 0 0 {name=MO11 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.17p ad=0.17p ps=1.68u pd=1.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1180 870 0 1 {name=p128 lab=IHR5}
-C {lab_pin.sym} 1140 900 0 0 {name=p129 lab=vo}
-C {lab_pin.sym} 1180 930 0 1 {name=p130 lab=VSS}
-C {lab_pin.sym} 1180 900 0 1 {name=p131 lab=VSS}
+C {lab_pin.sym} 1180 870 0 1 {name=p124 lab=sb}
+C {lab_pin.sym} 1140 900 0 0 {name=p125 lab=vpg}
+C {lab_pin.sym} 1180 930 0 1 {name=p126 lab=vo}
+C {lab_pin.sym} 1180 900 0 1 {name=p127 lab=VDDA}
 T {0.5/2 um as mn3: 5 ua, 3 % sigma} 1510 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 900 0 0 {name=MO12 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 900 0 0 {name=MO1 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1500 870 0 1 {name=p132 lab=IHR6}
-C {lab_pin.sym} 1460 900 0 0 {name=p133 lab=vo}
-C {lab_pin.sym} 1500 930 0 1 {name=p134 lab=VSS}
-C {lab_pin.sym} 1500 900 0 1 {name=p135 lab=VSS}
+C {lab_pin.sym} 1500 870 0 1 {name=p128 lab=IHS1}
+C {lab_pin.sym} 1460 900 0 0 {name=p129 lab=vo}
+C {lab_pin.sym} 1500 930 0 1 {name=p130 lab=VSS}
+C {lab_pin.sym} 1500 900 0 1 {name=p131 lab=VSS}
 T {0.5/2 um as mn3: 5 ua, 3 % sigma} 1830 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 900 0 0 {name=MO13 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 900 0 0 {name=MO2 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1820 870 0 1 {name=p136 lab=IC1}
-C {lab_pin.sym} 1780 900 0 0 {name=p137 lab=vo}
-C {lab_pin.sym} 1820 930 0 1 {name=p138 lab=VSS}
-C {lab_pin.sym} 1820 900 0 1 {name=p139 lab=VSS}
+C {lab_pin.sym} 1820 870 0 1 {name=p132 lab=IHS2}
+C {lab_pin.sym} 1780 900 0 0 {name=p133 lab=vo}
+C {lab_pin.sym} 1820 930 0 1 {name=p134 lab=VSS}
+C {lab_pin.sym} 1820 900 0 1 {name=p135 lab=VSS}
 T {0.5/2 um as mn3: 5 ua, 3 % sigma} 230 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1100 0 0 {name=MO14 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1100 0 0 {name=MO3 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 220 1070 0 1 {name=p140 lab=IC2}
-C {lab_pin.sym} 180 1100 0 0 {name=p141 lab=vo}
-C {lab_pin.sym} 220 1130 0 1 {name=p142 lab=VSS}
-C {lab_pin.sym} 220 1100 0 1 {name=p143 lab=VSS}
+C {lab_pin.sym} 220 1070 0 1 {name=p136 lab=IHS3}
+C {lab_pin.sym} 180 1100 0 0 {name=p137 lab=vo}
+C {lab_pin.sym} 220 1130 0 1 {name=p138 lab=VSS}
+C {lab_pin.sym} 220 1100 0 1 {name=p139 lab=VSS}
 T {0.5/2 um as mn3: 5 ua, 3 % sigma} 550 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1100 0 0 {name=MO15 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1100 0 0 {name=MO4 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 540 1070 0 1 {name=p144 lab=IC3}
-C {lab_pin.sym} 500 1100 0 0 {name=p145 lab=vo}
-C {lab_pin.sym} 540 1130 0 1 {name=p146 lab=VSS}
-C {lab_pin.sym} 540 1100 0 1 {name=p147 lab=VSS}
+C {lab_pin.sym} 540 1070 0 1 {name=p140 lab=IHS4}
+C {lab_pin.sym} 500 1100 0 0 {name=p141 lab=vo}
+C {lab_pin.sym} 540 1130 0 1 {name=p142 lab=VSS}
+C {lab_pin.sym} 540 1100 0 1 {name=p143 lab=VSS}
 T {0.5/2 um as mn3: 5 ua, 3 % sigma} 870 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1100 0 0 {name=MO16 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1100 0 0 {name=MO5 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 860 1070 0 1 {name=p148 lab=IC4}
-C {lab_pin.sym} 820 1100 0 0 {name=p149 lab=vo}
-C {lab_pin.sym} 860 1130 0 1 {name=p150 lab=VSS}
-C {lab_pin.sym} 860 1100 0 1 {name=p151 lab=VSS}
+C {lab_pin.sym} 860 1070 0 1 {name=p144 lab=IHS5}
+C {lab_pin.sym} 820 1100 0 0 {name=p145 lab=vo}
+C {lab_pin.sym} 860 1130 0 1 {name=p146 lab=VSS}
+C {lab_pin.sym} 860 1100 0 1 {name=p147 lab=VSS}
 T {0.5/2 um as mn3: 5 ua, 3 % sigma} 1190 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1100 0 0 {name=MO17 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1100 0 0 {name=MO6 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1180 1070 0 1 {name=p152 lab=IC5}
-C {lab_pin.sym} 1140 1100 0 0 {name=p153 lab=vo}
-C {lab_pin.sym} 1180 1130 0 1 {name=p154 lab=VSS}
-C {lab_pin.sym} 1180 1100 0 1 {name=p155 lab=VSS}
+C {lab_pin.sym} 1180 1070 0 1 {name=p148 lab=IHS6}
+C {lab_pin.sym} 1140 1100 0 0 {name=p149 lab=vo}
+C {lab_pin.sym} 1180 1130 0 1 {name=p150 lab=VSS}
+C {lab_pin.sym} 1180 1100 0 1 {name=p151 lab=VSS}
 T {0.5/2 um as mn3: 5 ua, 3 % sigma} 1510 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1100 0 0 {name=MO18 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1100 0 0 {name=MO7 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1500 1070 0 1 {name=p156 lab=IC6}
-C {lab_pin.sym} 1460 1100 0 0 {name=p157 lab=vo}
-C {lab_pin.sym} 1500 1130 0 1 {name=p158 lab=VSS}
-C {lab_pin.sym} 1500 1100 0 1 {name=p159 lab=VSS}
+C {lab_pin.sym} 1500 1070 0 1 {name=p152 lab=IHR1}
+C {lab_pin.sym} 1460 1100 0 0 {name=p153 lab=vo}
+C {lab_pin.sym} 1500 1130 0 1 {name=p154 lab=VSS}
+C {lab_pin.sym} 1500 1100 0 1 {name=p155 lab=VSS}
+T {0.5/2 um as mn3: 5 ua, 3 % sigma} 1830 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1100 0 0 {name=MO8 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1820 1070 0 1 {name=p156 lab=IHR2}
+C {lab_pin.sym} 1780 1100 0 0 {name=p157 lab=vo}
+C {lab_pin.sym} 1820 1130 0 1 {name=p158 lab=VSS}
+C {lab_pin.sym} 1820 1100 0 1 {name=p159 lab=VSS}
+T {0.5/2 um as mn3: 5 ua, 3 % sigma} 230 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1300 0 0 {name=MO9 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 220 1270 0 1 {name=p160 lab=IHR3}
+C {lab_pin.sym} 180 1300 0 0 {name=p161 lab=vo}
+C {lab_pin.sym} 220 1330 0 1 {name=p162 lab=VSS}
+C {lab_pin.sym} 220 1300 0 1 {name=p163 lab=VSS}
+T {0.5/2 um as mn3: 5 ua, 3 % sigma} 550 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1300 0 0 {name=MO10 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 540 1270 0 1 {name=p164 lab=IHR4}
+C {lab_pin.sym} 500 1300 0 0 {name=p165 lab=vo}
+C {lab_pin.sym} 540 1330 0 1 {name=p166 lab=VSS}
+C {lab_pin.sym} 540 1300 0 1 {name=p167 lab=VSS}
+T {0.5/2 um as mn3: 5 ua, 3 % sigma} 870 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1300 0 0 {name=MO11 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 860 1270 0 1 {name=p168 lab=IHR5}
+C {lab_pin.sym} 820 1300 0 0 {name=p169 lab=vo}
+C {lab_pin.sym} 860 1330 0 1 {name=p170 lab=VSS}
+C {lab_pin.sym} 860 1300 0 1 {name=p171 lab=VSS}
+T {0.5/2 um as mn3: 5 ua, 3 % sigma} 1190 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1300 0 0 {name=MO12 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1180 1270 0 1 {name=p172 lab=IHR6}
+C {lab_pin.sym} 1140 1300 0 0 {name=p173 lab=vo}
+C {lab_pin.sym} 1180 1330 0 1 {name=p174 lab=VSS}
+C {lab_pin.sym} 1180 1300 0 1 {name=p175 lab=VSS}
+T {0.5/2 um as mn3: 5 ua, 3 % sigma} 1510 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1300 0 0 {name=MO13 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1500 1270 0 1 {name=p176 lab=IC1}
+C {lab_pin.sym} 1460 1300 0 0 {name=p177 lab=vo}
+C {lab_pin.sym} 1500 1330 0 1 {name=p178 lab=VSS}
+C {lab_pin.sym} 1500 1300 0 1 {name=p179 lab=VSS}
+T {0.5/2 um as mn3: 5 ua, 3 % sigma} 1830 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1300 0 0 {name=MO14 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1820 1270 0 1 {name=p180 lab=IC2}
+C {lab_pin.sym} 1780 1300 0 0 {name=p181 lab=vo}
+C {lab_pin.sym} 1820 1330 0 1 {name=p182 lab=VSS}
+C {lab_pin.sym} 1820 1300 0 1 {name=p183 lab=VSS}
+T {0.5/2 um as mn3: 5 ua, 3 % sigma} 230 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1500 0 0 {name=MO15 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 220 1470 0 1 {name=p184 lab=IC3}
+C {lab_pin.sym} 180 1500 0 0 {name=p185 lab=vo}
+C {lab_pin.sym} 220 1530 0 1 {name=p186 lab=VSS}
+C {lab_pin.sym} 220 1500 0 1 {name=p187 lab=VSS}
+T {0.5/2 um as mn3: 5 ua, 3 % sigma} 550 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1500 0 0 {name=MO16 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 540 1470 0 1 {name=p188 lab=IC4}
+C {lab_pin.sym} 500 1500 0 0 {name=p189 lab=vo}
+C {lab_pin.sym} 540 1530 0 1 {name=p190 lab=VSS}
+C {lab_pin.sym} 540 1500 0 1 {name=p191 lab=VSS}
+T {0.5/2 um as mn3: 5 ua, 3 % sigma} 870 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1500 0 0 {name=MO17 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 860 1470 0 1 {name=p192 lab=IC5}
+C {lab_pin.sym} 820 1500 0 0 {name=p193 lab=vo}
+C {lab_pin.sym} 860 1530 0 1 {name=p194 lab=VSS}
+C {lab_pin.sym} 860 1500 0 1 {name=p195 lab=VSS}
+T {0.5/2 um as mn3: 5 ua, 3 % sigma} 1190 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1500 0 0 {name=MO18 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1180 1470 0 1 {name=p196 lab=IC6}
+C {lab_pin.sym} 1140 1500 0 0 {name=p197 lab=vo}
+C {lab_pin.sym} 1180 1530 0 1 {name=p198 lab=VSS}
+C {lab_pin.sym} 1180 1500 0 1 {name=p199 lab=VSS}
