@@ -162,7 +162,7 @@ C {lab_pin.sym} 1460 500 0 0 {name=p85 lab=pdb}
 C {lab_pin.sym} 1500 530 0 1 {name=p86 lab=x}
 C {lab_pin.sym} 1500 500 0 1 {name=p87 lab=VDDA}
 T {49 kohm on ct: the boost ends
-20 to 30 ns after pd falls} 1830 490 0 0 0.2 0.2 {}
+15 to 25 ns after pd falls} 1830 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1800 500 0 0 {name=RT w=0.5u l=96u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 470 0 0 {name=p88 lab=pdb}
 C {lab_pin.sym} 1800 530 0 0 {name=p89 lab=tb}

@@ -1,6 +1,6 @@
 # Bias and VCM cells
 
-The bias cell sets the follower and preamplifier currents of the converter with a constant-gm reference and hands them out as 18 current lines. The vcm cell makes the two common-mode references of the chain from resistor dividers. Both cells obey PD and draw only leakage while it is asserted. All figures here come from the schematic, run with the bias testbench (benches/bias.sp).
+The bias cell sets the follower and preamplifier currents of the converter with a beta-multiplier reference and hands them out as 18 current lines. The vcm cell makes the two common-mode references of the chains from resistor dividers. Both cells obey PD and draw only leakage while it is asserted. Every figure here comes from the schematic, run with the bias testbench (signoff bench `bias`) at the corner given beside it.
 
 ## Bias cell
 
@@ -10,25 +10,38 @@ The bias cell sets the follower and preamplifier currents of the converter with 
 |---|---|---|
 | VDDA, VSS | supply | analog supply and ground |
 | PD | input | high for power-down, asynchronous, high while the supplies ramp |
-| IHS1 to IHS6 | output | NMOS sink of 5 uA at tt into the mirror of the signal hold of stage k |
+| IHS1 to IHS6 | output | NMOS sink of 5.1 uA at tt into the mirror of the signal hold of stage k |
 | IHR1 to IHR6 | output | same, replica hold of stage k |
 | IC1 to IC6 | output | same, comparator of stage k |
 
-### Core
+### Reference
 
-The core is a beta multiplier with the resistor in the PMOS branch. MP1 (2.75/0.5 um, diode) and MP2 (four such devices, with R1 in its source) carry equal currents, forced by the NMOS mirror MN1 and MN2. This sets the transconductance of MP1 to about 1/R1, whatever the process and temperature. MP1 has the size and current of the diode in each stage mirror, so the followers and preamplifier tails, run at the same current density, keep a nearly constant gm. Their current follows the mobility instead, which gives the spread of line current in the results.
+The core is a beta multiplier. MP1 (1.1/1 um, diode) and MP2 (16 such devices, with R1 in its source) carry equal currents, forced by the NMOS mirror MN1 and MN2. The PMOS devices run in strong inversion, where the current of this loop goes nearly as 1/(mobility R1^2). The mobility rises by about 1.46 times from 27 C to -40 C, so with a resistor of small temperature coefficient the current would halve at ss and -40 C. R1 is therefore 48 kohm of silicided poly (rsil, +3100 ppm/K), whose fall in the cold offsets the rise of the mobility. At tt the line current now rises by 15 % from 27 C to -40 C instead of falling, and at ss and -40 C it is 0.81 of its tt value, where rppd alone gave 0.53.
 
-R1 is 19.4 kohm of rppd, chosen for 5 uA per line at tt. MP3 copies 10 uA from the core into the diode MN3, and the 18 line sinks (1/1 um each) mirror its gate vo. The sinks hang on vo and not on the core node vn, so the core's own loop nodes stay small and start within a few ns. The core, the output branch and the lines draw 20 uA and 90 uA at tt.
+The price is that the reference no longer holds gm. The current now falls with temperature, so ss at 105 C has the least line current (3.44 uA) and ff at -40 C the most (8.32 uA). MN1 and MN2 are 4/4 um, because MN1 sits at vpg and MN2 at vn, and a short device would copy unequally at those different drain voltages.
+
+### Line mirror
+
+MP3 copies the core current into the diode MN3, whose gate vo drives the 18 line sinks MO1 to MO18. MN3 and every sink are the same 0.5/2 um single finger, and MP3 is one unit of MP1, so each copy in the cell is between equal devices. The low W/L puts vo (0.58 to 0.60 V) near the drain voltage of the sinks, which is VDDA less the gate voltage of the stage diode (0.53 V at ss and 1.08 V, 0.70 V at tt). Channel-length modulation therefore adds little to the spread between corners. The sinks hang on vo and not on vn, so the core's own loop nodes stay small.
+
+The core and the output branch draw 16 uA at tt, and the lines 92 uA.
 
 ### Start-up and power-down
 
 While PD is high, MPD1 holds vpg at VDDA and MND1 and MND2 hold vn and vo at VSS, so no branch conducts. The start-up node x is preset high at the same time, and MS1, in series with MS2, is kept off by pdb. When PD falls, MS2 closes and MS1 pulls vpg towards VSS, which turns the whole core on at once. MS4 pulls x low again as soon as vn rises, and the keeper MS3 (about 0.1 uA) holds x high only if the core ever sits at zero current with PD low.
 
-Each line feeds a PMOS diode in its stage, so a line sink at start-up must first pull that diode and the gates of its mirror (about 0.5 pF for a hold) down from near VDDA. This charge, not the core, sets the start-up time of every corner.
+Each line must then pull its stage diode and the gates of the stage mirror (about 0.5 pF for a hold) down from VDDA, and this charge sets the start-up time. For a self-timed interval after PD falls, MB2 (two more units of MP1) adds its current to vo through the switch MB1, so every line carries about three times its current while the stage mirrors charge. RT (49 kohm of rppd) charges CT (0.49 pF) from pdb, MT2 and MT3 invert the timer node, and the NAND of the result with pdb drives MB1. The boost can therefore run only while PD is low and the timer has not expired. MT1 empties CT while PD is high, so even a short power-down restarts the boost. The timer draws no static current awake or in power-down.
+
+| Corner | boost ends after PD falls | peak line current |
+|---|---|---|
+| tt, 1.2 V, 27 C | 19.4 ns | 21.5 uA |
+| ss, 1.08 V, -40 C | 25.3 ns | 18.2 uA |
+| ff, 1.32 V, 105 C | 15.6 ns | 22.9 uA |
+| ss, 1.08 V, 105 C | 25.1 ns | 11.1 uA |
 
 ### Loop gain
 
-The return ratio of the core loop is measured at vn. The testbench drives vn of one awake copy with an ac source at the operating point of the cell under test, and does the same in a second copy in which vpg is also held. The return ratio is one minus the ratio of the two source currents, with vn loaded by all of its own gates. It is largest at low frequency, about 0.5 at every corner, and falls beyond a few MHz.
+The return ratio of the core loop is measured at vn. The testbench drives vn of one awake copy with an ac source at the operating point of the cell under test, and does the same in a second copy in which vpg is also held. The return ratio is one minus the ratio of the two source currents, with vn loaded by all of its own gates. It is largest at low frequency, 0.56 to 0.64 over the corners, and falls beyond a few MHz.
 
 ## VCM cell
 
@@ -37,17 +50,36 @@ The return ratio of the core loop is measured at vn. The testbench drives vn of 
 | Port | Direction | Description |
 |---|---|---|
 | VDDA, VSS | supply | analog supply and ground |
-| PD | input | high for power-down, cuts both dividers |
-| VCMH | output | 0.14 of VDDA (0.168 V at 1.2 V), hold-gate common mode |
-| VCMC | output | 1/6 of VDDA (0.2 V at 1.2 V), comparator-node common mode |
+| PD | input | high for power-down, cuts both dividers and both helpers |
+| VCMH | output | 0.145 of VDDA (0.174 V at 1.2 V), hold-gate common mode |
+| VCMC | output | 0.166 of VDDA (0.199 V at 1.2 V), comparator-node common mode |
 
 ### Dividers
 
-Each divider draws 20 uA at 1.2 V through a PMOS switch at its top, which PD opens. The VCMH ratio is 0.14 rather than 1/8 so that the hold gate stays above 0.03 V at full scale at 1.08 V (0.151 V there, less 116 mV of swing). The switches are four 10 um fingers each, so their resistance is about 0.4 % of the top resistor even at ss. VCMH is decoupled by 24 pF and VCMC by 13.5 pF of MIM to VSS.
+Each divider draws 20 uA at 1.2 V through a 10 um PMOS switch at its top, which PD opens. The switch has 255 ohm at ss and -40 C, 0.5 % of the top resistor. The VCMH ratio is 0.145 rather than 1/8 so that the hold gate stays above 0.03 V at full scale at 1.08 V (0.157 V there, less 116 mV of swing). VCMH is decoupled by 24 pF and VCMC by 13.5 pF of MIM to VSS, which hold the disturbance of the reset switches to the ripple rows.
 
 ### Wake
 
-A divider alone would settle with a time constant of more than 200 ns. Each level therefore has a second MIM capacitor from its own inverted copy of PD (pdbh, pdbc), in the divider ratio to all the capacitance that the level must charge, the switched loads of the chain included (5.2 pF on VCMH, 2 pF on VCMC). When PD falls, the inverter drives its plate from VSS to VDDA and the charge shared onto the level puts it at its divider value within a few ns. When PD rises, the same capacitor pulls the level back to VSS, so a short power-down leaves no residue. The two inverters are separate to keep the hold switching off VCMC.
+At release, each level is first placed near its value by charge sharing. A second MIM capacitor from its own inverted copy of PD (CH2 from pdbh, CC2 from pdbc) is in the divider ratio to all the capacitance that the level must charge, the switched loads of the chain included. When PD falls, the inverter drives its plate from VSS to VDDA, and when PD rises, the same capacitor pulls the level back to VSS, so a short power-down leaves no residue. The two inverters are separate to keep the hold switching off VCMC.
+
+The chain then disturbs both levels for the first 60 ns or so. As the bias lines start, each follower output rises by about 0.6 V and pushes charge through its gate into VCMH, and the preamplifier tails push theirs into VCMC. A divider at 20 uA has 7 to 8 kohm of source resistance, which gives a time constant near 250 ns on its decoupling.
+
+Each level therefore has a helper divider beside it for a self-timed interval after release. A helper is 16 copies of its main divider in parallel: the top switch is 16 fingers of 10 um, and each resistor is the main one with m=16. It has the main ratio, switch share included, at every corner and temperature, and a source resistance of about 0.5 kohm. Its tap joins the level through a 10 um NMOS pass switch (MXH and MXC, 110 ohm at ss). Once the level has settled the pass switch carries no DC current, so it is not in the ratio. Its charge injection moves a level by 0.4 % or less at the handover.
+
+RT (83 kohm of rppd) charges CT (2 pF) from pdbc. MT2 and MT3 (0.3/0.5 um, so that little current crosses them on the slow ramp) and MT4 and MT5 buffer the timer node to tmd. The NOR of PD and tmd is fast, which drives both pass switches, and MT10 and MT11 invert it to fastb for the helper tops. At the end of the interval the pass switches therefore open one gate delay before the helper tops, so a helper tap never pulls its level towards VSS. MT1 empties CT while PD is high. The helpers draw 0.66 mA while they run (tt) and nothing afterwards or in power-down.
+
+| Corner | helpers end after PD falls | bias start-up |
+|---|---|---|
+| tt, 1.2 V, 27 C | 88 ns | 64 ns |
+| ss, 1.08 V, -40 C | 121 ns | 69 ns |
+| ff, 1.32 V, 105 C | 67 ns | 62 ns |
+| ss, 1.08 V, 105 C | 113 ns | 74 ns |
+
+The arrangement holds at every corner for three reasons. The ratio of each helper follows its main divider by construction. The timer is an RC of rppd and MIM, which runs longest at ss (worst-case passives, slow inverters), where the bias and the followers start slowest, and shortest at ff, where they start fastest. It ends after the bias lines have settled and at least 19 ns before the 140 ns line, when each level is within 0.25 % of its final value, and no level leaves 0.4 % after it.
+
+### Settling check
+
+vcm_settle is judged on each level averaged over one 4 ns clock period. Each reset edge dips VCMH for the 0.45 ns in which no reset switch is closed, by 1.0 % of the level at tt and 1.3 % at ff. No hold gate sees the dip, because it falls between the opening of one group of reset switches and the closing of the other, and the ripple rows hold it. On the instantaneous level the dip alone keeps VCMH outside the 1 % band to the end of the run at tt and ff (278 ns), while at ss the instantaneous figure is 84.5 ns at -40 C and 90.5 ns at 105 C.
 
 ## Results
 
@@ -55,18 +87,19 @@ Schematic, bias testbench, with the hold and comparator cells as the loads of th
 
 | Corner | startup_ns | loop_gain | line_ua | vcmh_v | vcmc_v | vcm_settle_ns | vcmh_ripple_mv | vcmc_ripple_mv | power_uw | pd_leak_na |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 60.0 | 0.510 | 5.09 | 0.175 | 0.202 | 234.5 | 2.03 | 0.62 | 181.9 | 8.65 |
-| ss, 1.08 V, -40 C | 72.0 | 0.527 | 2.68 | 0.168 | 0.181 | 250.5 | 1.94 | 0.40 | 101.2 | 0.08 |
-| ff, 1.32 V, 105 C | 46.0 | 0.502 | 8.09 | 0.192 | 0.221 | 236.5 | 2.63 | 0.79 | 294.3 | 1063 |
-| ss, 1.08 V, 105 C | 76.0 | 0.513 | 4.39 | 0.160 | 0.182 | 232.5 | 1.55 | 0.50 | 140.0 | 46.8 |
-| ff, 1.32 V, -40 C | 42.0 | 0.506 | 6.21 | 0.191 | 0.221 | 234.5 | 2.65 | 0.74 | 242.6 | 1.94 |
+| tt, 1.2 V, 27 C | 64.4 | 0.606 | 5.11 | 0.174 | 0.199 | 53.8 | 3.09 | 0.49 | 180.8 | 16.2 |
+| ss, 1.08 V, -40 C | 68.9 | 0.627 | 4.16 | 0.156 | 0.179 | 73.3 | 2.20 | 0.36 | 134.6 | 0.07 |
+| ff, 1.32 V, 105 C | 62.4 | 0.571 | 6.11 | 0.191 | 0.219 | 43.4 | 4.20 | 0.67 | 238.8 | 2561 |
+| ss, 1.08 V, 105 C | 74.4 | 0.566 | 3.44 | 0.156 | 0.179 | 77.5 | 2.23 | 0.36 | 116.9 | 71.2 |
+| ff, 1.32 V, -40 C | 48.4 | 0.644 | 8.32 | 0.192 | 0.220 | 43.0 | 4.30 | 0.68 | 299.1 | 5.96 |
+| tt, 1.2 V, -40 C | 58.4 | 0.637 | 5.90 | 0.174 | 0.200 | 51.4 | 3.09 | 0.49 | 201.4 | 0.55 |
+| tt, 1.2 V, 105 C | 72.4 | 0.569 | 4.57 | 0.174 | 0.199 | 57.2 | 3.09 | 0.49 | 166.7 | 457 |
+| ff, 1.08 V, 105 C | 56.4 | 0.558 | 5.44 | 0.157 | 0.179 | 53.6 | 4.30 | 0.68 | 170.3 | |
 
-The testbench releases PD with a 100 ps edge at 20 ns and starts the stage clocks 8 ns later. startup_ns runs from PD at 50 % to the last moment at which any line current, or the current of a 1:1 probe mirror on any line, lies outside 5 % of its final value, so the stage mirrors are included. A line whose final current is below 1 uA counts as never started. Final values are averages over the last 16 ns of the 300 ns run, vcm_settle_ns uses a band of 1 %, and the ripple is peak-to-peak over the same 16 ns. power_uw counts the supply of both cells and the 18 line currents, and pd_leak_na the same currents before the release. One run costs 200 to 270 s of one thread.
+The testbench releases PD with a 100 ps edge at 20 ns and starts the stage clocks 8 ns later. startup_ns runs from PD at 50 % to the last moment at which any line current, or the current of a 1:1 probe mirror on any line, lies outside 5 % of its final value, so the stage mirrors are included. A line whose final current is below 1 uA counts as never started. Final values are averages over the last 16 ns of the 300 ns run, and the ripple is peak-to-peak over the same 16 ns. power_uw counts the supply of both cells and the 18 line currents, and pd_leak_na the same currents before the release. One run costs 80 s of one thread at tt and 85 s at ss.
 
-The line current follows the mobility and the rppd corner, from 2.7 uA at ss and -40 C to 8.1 uA at ff and 105 C. A stage mirror of ratio 20 therefore runs a follower at 54 to 162 uA, with nearly the same gm at each corner.
+A stage mirror of ratio 25 therefore runs a follower at 128 uA at tt, 104 uA at ss and -40 C, 86 uA at ss and 105 C (the least) and 208 uA at ff and -40 C (the most).
 
 ## Open items
 
-The VCM rows (vcm_settle, vcmh_ripple) are not met with the hold cells as load. The hold reset switches are 3 um rather than 1 um, and each follower pushes its wake charge into VCMH through its gate. Both are described, with the sizes a fix would need, in the note on VCM levels with the hold cells. The comparator-node resets on VCMC are still kit devices in the testbench, because they belong to the stage netlist, which does not exist yet.
-
-In power-down at ff and 105 C the two cells leak about 1.1 uA, mostly through the 40 um divider switches and the off line sinks. At 27 C the figure is 9 nA.
+The comparator-node resets on VCMC are still kit devices in the testbench, because they belong to the stage netlist. In power-down at ff and 105 C the two cells leak about 2.6 uA, 1.9 uA of it through the 32 off fingers of the helper tops. At 27 C the figure is 16 nA, so the power-down current of the whole converter (5.83 uA at tt) does not come from these cells.
