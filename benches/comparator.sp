@@ -13,9 +13,10 @@ vcmc cm0 0 {vdd/6}
 rcmc cm0 vcmc 50
 xcmc vcmc 0 cap_cmim w=20u l=20u
 
-* signal followers (1 kohm): positive step in the first period, negative in the second
-vfp fp0 0 pwl(0 0.65 0.4n 0.65 0.6n {0.65+sp/2} 4.2n {0.65+sp/2} 4.4n 0.65 6.4n 0.65 6.6n {0.65-sn/2})
-vfn fn0 0 pwl(0 0.65 0.4n 0.65 0.6n {0.65-sp/2} 4.2n {0.65-sp/2} 4.4n 0.65 6.4n 0.65 6.6n {0.65+sn/2})
+* signal followers (1 kohm): positive step in the first hold, negative in the second,
+* each back at rest as the stage resets
+vfp fp0 0 pwl(0 0.65 0.4n 0.65 0.6n {0.65+sp/2} 2.15n {0.65+sp/2} 2.35n 0.65 4.2n 0.65 4.4n {0.65-sn/2} 6.15n {0.65-sn/2} 6.35n 0.65)
+vfn fn0 0 pwl(0 0.65 0.4n 0.65 0.6n {0.65-sp/2} 2.15n {0.65-sp/2} 2.35n 0.65 4.2n 0.65 4.4n {0.65+sn/2} 6.15n {0.65+sn/2} 6.35n 0.65)
 rfp fp0 fp 1k
 rfn fn0 fn 1k
 xcsp fp inp cap_cmim w=10.27u l=10.27u
@@ -30,15 +31,15 @@ xcdn vrn inn cap_cmim w=10.12u l=10.12u
 xwp inp 0 cparasitic c=5f
 xwn inn 0 cparasitic c=5f
 
-* node reset, open from 0.2 to 4.1 ns and after 6.2 ns
-vrst r0 0 pwl(0 0 0.15n 0 0.2n {vddd} 4.1n {vddd} 4.15n 0 6.15n 0 6.2n {vddd})
+* node reset as in the stage (3 um), closing about 0.1 ns after each compare edge and open again 2 ns after it
+vrst r0 0 pwl(0 0 0.15n 0 0.2n {vddd} 2.1n {vddd} 2.15n 0 4n 0 4.05n {vddd} 6.1n {vddd} 6.15n 0)
 rrst r0 r1 50
 xirst rst r1 vddd 0 sg13g2_inv_1
-xsp inp rst vcmc 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsn inn rst vcmc 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsp inp rst vcmc 0 sg13_lv_nmos w=3u l=0.13u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xsn inn rst vcmc 0 sg13_lv_nmos w=3u l=0.13u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
-* compare edges at 2 and 8 ns
-vclk c0 0 pulse(0 {vddd} 1.95n 50p 50p 1.95n 6n)
+* compare edges at 2 and 6 ns; CLK falls 1.5 ns later, when the bit-6 deadline latch has closed
+vclk c0 0 pulse(0 {vddd} 1.95n 50p 50p 1.45n 4n)
 rclk c0 c1 50
 xic1 c2 c1 vddd 0 sg13g2_inv_1
 xic2 clk c2 vddd 0 sg13g2_inv_4
@@ -54,10 +55,10 @@ xwop outp 0 cparasitic c=10f
 xwon outn 0 cparasitic c=10f
 
 .control
-save v(vdda) v(clk) v(inp) v(inn) v(outp) v(outn) v(xdut.qn)
+save v(vdda) v(clk) v(inp) v(inn) v(outp) v(outn)
 
 * calibration pass: scale each step to 5 mV on N at the compare edge
-tran 10p 9n
+tran 10p 8n
 let half = v(vdda)[0] / 2
 let dv = v(inp) - v(inn)
 meas tran edge1 when v(clk)=$&half rise=1
@@ -70,7 +71,7 @@ alterparam sp = $&spn
 alterparam sn = $&snn
 reset
 
-tran 10p 9n
+tran 10p 8n
 let half = v(vdda)[0] / 2
 let dv = v(inp) - v(inn)
 meas tran edgep when v(clk)=$&half rise=1
@@ -78,9 +79,9 @@ meas tran edgen when v(clk)=$&half rise=2
 meas tran odp find dv at=$&edgep
 meas tran odn find dv at=$&edgen
 meas tran tpos trig v(clk) val=$&half rise=1 targ v(outp) val=$&half rise=1
-meas tran tneg trig v(clk) val=$&half rise=2 targ v(xdut.qn) val=$&half fall=1 td=6n
-meas tran wrongp min v(xdut.qn) from=$&edgep to=4n
-meas tran wrongn max v(outp) from=$&edgen to=9n
+meas tran tneg trig v(clk) val=$&half rise=2 targ v(outn) val=$&half rise=1
+meas tran wrongp max v(outn) from=$&edgep to=4n
+meas tran wrongn max v(outp) from=$&edgen to=8n
 
 let overdrive_mv = 1000 * odp
 print overdrive_mv
@@ -92,8 +93,8 @@ end
 if abs(odn + 5m) > 0.1m
   echo Error: overdrive of the negative compare missed 5 mV
 end
-if wrongp < half
-  echo Error: the positive compare also set the negative side
+if wrongp > half
+  echo Error: the positive compare also raised OUTN
 end
 if wrongn > half
   echo Error: the negative compare raised OUTP
