@@ -230,23 +230,24 @@ C {lab_pin.sym} 1900 400 0 0 {name=l102 lab=LP}
 C {lab_pin.sym} 1940 430 0 1 {name=l103 lab=LS}
 C {lab_pin.sym} 1940 400 0 1 {name=l104 lab=VSS}
 T {8/0.26 um: as M16} 1880 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 600 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 600 0 0 {name=M14 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=1.02p ad=1.02p ps=6.68u pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 120 570 0 1 {name=l105 lab=VDDA}
 C {lab_pin.sym} 80 600 0 0 {name=l106 lab=LN}
 C {lab_pin.sym} 120 630 0 1 {name=l107 lab=LP}
 C {lab_pin.sym} 120 600 0 1 {name=l108 lab=VDDA}
-T {1 um: holds the losing side
-at VDDA once decided} 60 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 600 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+T {3 um: pulls the losing side back to VDDA,
+which releases the winning output; 1 um
+left OUTP 0.1 ns later at 0.5 mV} 60 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 600 0 0 {name=M15 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=1.02p ad=1.02p ps=6.68u pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 380 570 0 1 {name=l109 lab=VDDA}
 C {lab_pin.sym} 340 600 0 0 {name=l110 lab=LP}
 C {lab_pin.sym} 380 630 0 1 {name=l111 lab=LN}
 C {lab_pin.sym} 380 600 0 1 {name=l112 lab=VDDA}
-T {1 um: as M14} 320 645 0 0 0.2 0.2 {}
+T {3 um: as M14} 320 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 600 0 0 {name=M44 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -273,14 +274,15 @@ C {lab_pin.sym} 1120 600 0 0 {name=l122 lab=LP}
 C {lab_pin.sym} 1160 630 0 1 {name=l123 lab=XPB}
 C {lab_pin.sym} 1160 600 0 1 {name=l124 lab=VDDA}
 T {1 um: blocks OUTN once LP has won} 1100 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 600 0 0 {name=M37 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.17p ad=0.17p ps=1.68u pd=1.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 600 0 0 {name=M37 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.255p ad=0.255p ps=2.18u pd=2.18u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1420 570 0 1 {name=l125 lab=XPB}
 C {lab_pin.sym} 1380 600 0 0 {name=l126 lab=LP}
 C {lab_pin.sym} 1420 630 0 1 {name=l127 lab=VSS}
 C {lab_pin.sym} 1420 600 0 1 {name=l128 lab=VSS}
-T {0.5 um: as M36} 1360 645 0 0 0.2 0.2 {}
+T {0.75 um: threshold below the losing
+side's dip; 1.5 um let OUTN rise at ff} 1360 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1660 600 0 0 {name=M38 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -289,14 +291,14 @@ C {lab_pin.sym} 1640 600 0 0 {name=l130 lab=LN}
 C {lab_pin.sym} 1680 630 0 1 {name=l131 lab=XNB}
 C {lab_pin.sym} 1680 600 0 1 {name=l132 lab=VDDA}
 T {1 um: as M36, for OUTP} 1620 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 600 0 0 {name=M39 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.17p ad=0.17p ps=1.68u pd=1.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 600 0 0 {name=M39 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.255p ad=0.255p ps=2.18u pd=2.18u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1940 570 0 1 {name=l133 lab=XNB}
 C {lab_pin.sym} 1900 600 0 0 {name=l134 lab=LN}
 C {lab_pin.sym} 1940 630 0 1 {name=l135 lab=VSS}
 C {lab_pin.sym} 1940 600 0 1 {name=l136 lab=VSS}
-T {0.5 um: as M36} 1880 645 0 0 0.2 0.2 {}
+T {0.75 um: as M37} 1880 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 800 0 0 {name=M26 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
