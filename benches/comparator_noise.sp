@@ -1,7 +1,8 @@
-comparator input noise at N from .noise, stage-6 loading, preamplifier in reset state
+comparator input noise at N and the sampled noise of the held gates, from .noise, stage-6 loading
 
-* ngspice has no periodic noise analysis, so this is an estimate: the preamplifier is
-* analysed while CLK is low and the latch, which only integrates it, is left out.
+* ngspice has no periodic noise analysis, so both figures are estimates: the cell is analysed
+* while CLK is low, with the hold switches closed and the latch, which only integrates, left out.
+* The noise on the preamplifier gates with the switches closed is what they freeze when CLK rises.
 * Bench resistors are noiseless (noisy=0) so that only the comparator's devices count.
 
 va vdda 0 {vdd}
@@ -30,9 +31,9 @@ xcdn vrn inn cap_cmim w=10.12u l=10.12u
 xwp inp 0 cparasitic c=5f
 xwn inn 0 cparasitic c=5f
 
-* node reset switches off, as during the compare
-xsp inp 0 vcmc 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsn inn 0 vcmc 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* node reset switches as in the stage, off as during the compare
+xsp inp 0 vcmc 0 sg13_lv_nmos w=3u l=0.13u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xsn inn 0 vcmc 0 sg13_lv_nmos w=3u l=0.13u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * the off switches leave N without a dc path, so a noiseless 1 Gohm holds it at vcmc
 rbp inp vcmc 1g noisy=0
 rbn inn vcmc 1g noisy=0
@@ -51,9 +52,19 @@ let tau_ns = 1e9 / (2 * pi * bandwidth)
 print gain_n tau_ns
 set gain_value = "$&gain_n"
 
+* cell noise referred to N
 noise v(xdut.dn, xdut.dp) vfp dec 20 1meg 100g
 setplot noise2
-let noise_uv = 1e6 * onoise_total / $gain_value
+let cell_noise_uv = 1e6 * onoise_total / $gain_value
+print cell_noise_uv
+set cell_value = "$&cell_noise_uv"
+
+* held gates
+noise v(xdut.gp, xdut.gn) vfp dec 20 1meg 100g
+setplot noise4
+let gate_noise_uv = 1e6 * onoise_total
+print gate_noise_uv
+let noise_uv = sqrt($cell_value ^ 2 + gate_noise_uv ^ 2)
 print noise_uv
 .endc
 
