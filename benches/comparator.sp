@@ -82,6 +82,7 @@ meas tran tpos trig v(clk) val=$&half rise=1 targ v(outp) val=$&half rise=1
 meas tran tneg trig v(clk) val=$&half rise=2 targ v(outn) val=$&half rise=1
 meas tran wrongp max v(outn) from=$&edgep to=4n
 meas tran wrongn max v(outp) from=$&edgen to=8n
+meas tran supply avg i(va) from=2n to=6n
 
 let overdrive_mv = 1000 * odp
 print overdrive_mv
@@ -104,6 +105,10 @@ let decision_ns = 1e9 * tpos
 print decision_ns
 let decision_ns = 1e9 * tneg
 print decision_ns
+
+* mean supply current over one 4 ns period, IB included
+let supply_ua = -1e6 * supply
+print supply_ua
 .endc
 
 .end

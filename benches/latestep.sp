@@ -106,11 +106,11 @@ xl_cko cko 0 cparasitic c=20f
 .csparam half={vddd / 2}
 
 .control
-save v(xs2.np) v(xs2.nn) v(xs2.xcore.xcmp.dp) v(xs2.xcore.xcmp.dn) v(ca) v(cb) v(wa) v(cmp1) v(dl1) v(s21h) v(s21l) v(xs1.xcore.xcmp.sp) v(xs1.xcore.xcmp.sn)
+save v(xs2.np) v(xs2.nn) v(xs2.xcore.xcmp.dp) v(xs2.xcore.xcmp.dn) v(ca) v(cb) v(wa) v(cmp1) v(dl1) v(s21h) v(s21l) v(xs1.xcore.xcmp.lp) v(xs1.xcore.xcmp.ln)
 tran 20p 87.2n 0 50p
 let n2 = v(xs2.np) - v(xs2.nn)
 let pre = v(xs2.xcore.xcmp.dp) - v(xs2.xcore.xcmp.dn)
-let split = abs(v(xs1.xcore.xcmp.sp) - v(xs1.xcore.xcmp.sn))
+let split = abs(v(xs1.xcore.xcmp.lp) - v(xs1.xcore.xcmp.ln))
 
 * stage 2 compares sample 3 at about 26.6 ns; sample 17, whose hold is stretched, is read at the same
 * instant of its own cycle (56 ns later) and again at its own compare edge, when it has settled

@@ -139,15 +139,16 @@ C {lab_pin.sym} 1420 230 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 1420 200 0 1 {name=l64 lab=VSS}
 T {4 um: fast CKB fall
 turns the first tail on} 1360 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1660 200 0 0 {name=M11 l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=3.4p ad=3.4p ps=20.68u pd=20.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1660 200 0 0 {name=M11 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1680 170 0 1 {name=l65 lab=VDDA}
 C {lab_pin.sym} 1640 200 0 0 {name=l66 lab=CKB}
 C {lab_pin.sym} 1680 230 0 1 {name=l67 lab=LT}
 C {lab_pin.sym} 1680 200 0 1 {name=l68 lab=VDDA}
-T {10 um: fast charge
-of XP and XN} 1620 245 0 0 0.2 0.2 {}
+T {4 um first tail: 10 um kicked DP and DN
+harder and decided 0.5 mV 0.035 ns later
+at ss and 105 C} 1620 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1920 200 0 0 {name=M12 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -202,34 +203,34 @@ C {lab_pin.sym} 1120 400 0 0 {name=l90 lab=CKB}
 C {lab_pin.sym} 1160 430 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 1160 400 0 1 {name=l92 lab=VSS}
 T {1 um: CK2 low in reset} 1100 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=M40 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=1.36p ad=1.36p ps=8.68u pd=8.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=M40 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=2.04p ad=2.04p ps=12.68u pd=12.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1420 370 0 1 {name=l93 lab=LS}
 C {lab_pin.sym} 1380 400 0 0 {name=l94 lab=CK2}
 C {lab_pin.sym} 1420 430 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 1420 400 0 1 {name=l96 lab=VSS}
-T {4 um second tail: with M44 and M45 it sets the
-current drawn before XP and XN rise; 8 um decided
-0.5 mV 0.05 ns sooner for 50 uA more at tt} 1360 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1660 400 0 0 {name=M16 l=0.26u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {6 um second tail: with M44 and M45 it sets the
+current drawn before XP and XN rise; 4 um
+decided 0.5 mV 0.02 ns later at ss and 105 C} 1360 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 400 0 0 {name=M16 l=0.35u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1680 370 0 1 {name=l97 lab=LP}
 C {lab_pin.sym} 1640 400 0 0 {name=l98 lab=LN}
 C {lab_pin.sym} 1680 430 0 1 {name=l99 lab=LS}
 C {lab_pin.sym} 1680 400 0 1 {name=l100 lab=VSS}
-T {8/0.26 um: regenerates with its gate near VDDA,
-two devices stacked; 4/0.13 um gave 1.5 mV of
-offset at N, 8/0.4 um decided 0.5 mV 0.1 ns later} 1620 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 400 0 0 {name=M17 l=0.26u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {8/0.35 um: regenerates with its gate near VDDA,
+two devices stacked; 0.7 mV offset share at N,
+8/0.26 um gave 1.0 mV and 2.03 mV sigma in all} 1620 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 400 0 0 {name=M17 l=0.35u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1940 370 0 1 {name=l101 lab=LN}
 C {lab_pin.sym} 1900 400 0 0 {name=l102 lab=LP}
 C {lab_pin.sym} 1940 430 0 1 {name=l103 lab=LS}
 C {lab_pin.sym} 1940 400 0 1 {name=l104 lab=VSS}
-T {8/0.26 um: as M16} 1880 445 0 0 0.2 0.2 {}
+T {8/0.35 um: as M16} 1880 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 600 0 0 {name=M14 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -248,24 +249,24 @@ C {lab_pin.sym} 340 600 0 0 {name=l110 lab=LP}
 C {lab_pin.sym} 380 630 0 1 {name=l111 lab=LN}
 C {lab_pin.sym} 380 600 0 1 {name=l112 lab=VDDA}
 T {3 um: as M14} 320 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 600 0 0 {name=M44 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=2.72p ad=2.72p ps=16.68u pd=16.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 600 0 0 {name=M44 l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=3.4p ad=3.4p ps=20.68u pd=20.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 640 570 0 1 {name=l113 lab=VDDA}
 C {lab_pin.sym} 600 600 0 0 {name=l114 lab=XP}
 C {lab_pin.sym} 640 630 0 1 {name=l115 lab=LP}
 C {lab_pin.sym} 640 600 0 1 {name=l116 lab=VDDA}
-T {8 um: resets LP and passes the first stage
+T {10 um: resets LP and passes the first stage
 difference; wider lowers the offset share of
 M16 and M17 but draws more current} 580 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 600 0 0 {name=M45 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=2.72p ad=2.72p ps=16.68u pd=16.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 600 0 0 {name=M45 l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=3.4p ad=3.4p ps=20.68u pd=20.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 900 570 0 1 {name=l117 lab=VDDA}
 C {lab_pin.sym} 860 600 0 0 {name=l118 lab=XN}
 C {lab_pin.sym} 900 630 0 1 {name=l119 lab=LN}
 C {lab_pin.sym} 900 600 0 1 {name=l120 lab=VDDA}
-T {8 um: as M44} 840 645 0 0 0.2 0.2 {}
+T {10 um: as M44} 840 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1140 600 0 0 {name=M36 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
