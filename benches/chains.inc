@@ -18,30 +18,27 @@ rin in_src in 50
 rrp rp_src rp 50
 rrn rn_src rn 50
 
-* clocks with the generator's edge order, from kit buffers: resets open 0.1 ns after a CLK edge,
-* compare 0.05 ns later, the other resets close 0.45 ns after the opening
-vra_ ra_ 0 pulse(0 {vddd} 2.55n 30p 30p 1.52n 4n)
-vrb_ rb_ 0 pulse(0 {vddd} 0.55n 30p 30p 1.52n 4n)
-vtk_ tk_ 0 pulse(0 {vddd} 2.6n 30p 30p 1.52n 4n)
-vsh_ sh_ 0 pulse(0 {vddd} 0.18n 30p 30p 2.33n 4n)
-vca_ ca_ 0 pulse(0 {vddd} 2.15n 30p 30p 1.97n 4n)
+* clocks in the order of the generator: at each boundary (0.1 ns after a CLK edge) one parity's resets
+* open, its compare clock rises 0.05 ns later, and the other parity's resets close one gap later
+.param gap=0.25n
+vra_ ra_ 0 pulse(0 {vddd} {2.1n + gap} 30p 30p {2n - gap - 30p} 4n)
+vrb_ rb_ 0 pulse(0 {vddd} {0.1n + gap} 30p 30p {2n - gap - 30p} 4n)
+vtk_ tk_ 0 pulse(0 {vddd} {2.15n + gap} 30p 30p {2n - gap - 30p} 4n)
+vsh_ sh_ 0 pulse(0 {vddd} 0.18n 30p 30p {1.89n + gap} 4n)
+vca_ ca_ 0 pulse(0 {vddd} 2.15n 30p 30p 1.57n 4n)
+vcb_ cb_ 0 pulse(0 {vddd} 0.15n 30p 30p 1.57n 4n)
 xbra ra ra_ vddd 0 sg13g2_buf_8
 xbrb rb rb_ vddd 0 sg13g2_buf_8
+xbrna rna ra_ vddd 0 sg13g2_buf_8
+xbrnb rnb rb_ vddd 0 sg13g2_buf_8
 xbtk trk tk_ vddd 0 sg13g2_buf_2
 xbtkb trkb tk_ vddd 0 sg13g2_inv_2
 xbsh sht sh_ vddd 0 sg13g2_buf_2
 xbshb shtb sh_ vddd 0 sg13g2_inv_2
 xbca ca ca_ vddd 0 sg13g2_buf_4
-xbcb cb ca_ vddd 0 sg13g2_inv_4
+xbcb cb cb_ vddd 0 sg13g2_buf_4
 
 * every select at bit = 1; the chain outputs, which are all that is measured, do not depend on them
-* node resets as the generator makes them: open with the reset, close a delay cell later
-xdna rna_d ra vddd 0 sg13g2_dlygate4sd2_1
-xnna rna_n ra rna_d vddd 0 sg13g2_nand2_2
-xina rna rna_n vddd 0 sg13g2_inv_8
-xdnb rnb_d rb vddd 0 sg13g2_dlygate4sd2_1
-xnnb rnb_n rb rnb_d vddd 0 sg13g2_nand2_2
-xinb rnb rnb_n vddd 0 sg13g2_inv_8
 vhi hi 0 {vddd}
 vlo lo 0 0
 
