@@ -102,4 +102,4 @@ A stage mirror of ratio 25 therefore runs a follower at 128 uA at tt, 104 uA at 
 
 ## Open items
 
-The comparator-node resets on VCMC are still kit devices in the testbench, because they belong to the stage netlist. In power-down at ff and 105 C the two cells leak about 2.6 uA, 1.9 uA of it through the 32 off fingers of the helper tops. At 27 C the figure is 16 nA, so the power-down current of the whole converter (5.83 uA at tt) does not come from these cells.
+The line current falls with temperature, so the followers at ss and 105 C get less current than with the first bias, and the hold stage settles 4.27 % short there (holdstage testbench, schematic), as the note on follower settling at ss and 105 C describes. The comparator-node resets on VCMC are still kit devices in the testbench, because they belong to the stage netlist. In power-down at ff and 105 C the two cells leak about 2.6 uA, 1.9 uA of it through the 32 off fingers of the helper tops. At 27 C the figure is 16 nA, so the power-down current of the whole converter (5.83 uA at tt) does not come from these cells.
