@@ -58,332 +58,306 @@ C {lab_pin.sym} 1180 70 0 1 {name=p34 lab=vs}
 C {lab_pin.sym} 1140 100 0 0 {name=p35 lab=vpg}
 C {lab_pin.sym} 1180 130 0 1 {name=p36 lab=vn}
 C {lab_pin.sym} 1180 100 0 1 {name=p37 lab=VDDA}
-T {48 kohm of rsil, +3100 ppm/K: its fall in the cold
+T {46 kohm of rsil, +3100 ppm/K: its fall in the cold
 offsets the mobility rise, 5.1 ua lines at tt} 1510 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1480 100 0 0 {name=R1 w=0.5u l=116.5u model=rsil body=VSS spiceprefix=X b=29 m=1}
+C {sg13g2_pr/rsil.sym} 1480 100 0 0 {name=R1 w=0.5u l=110u model=rsil body=VSS spiceprefix=X b=29 m=1}
 C {lab_pin.sym} 1480 70 0 0 {name=p38 lab=VDDA}
 C {lab_pin.sym} 1480 130 0 0 {name=p39 lab=vs}
-T {4/4 um: L for a matched copy
-at unequal drains} 1830 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=MN1 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=1.36p ad=1.36p ps=8.68u pd=8.68u
+T {0.5/2 um: the line unit} 1830 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=MN1 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1820 70 0 1 {name=p40 lab=vpg}
 C {lab_pin.sym} 1780 100 0 0 {name=p41 lab=vn}
 C {lab_pin.sym} 1820 130 0 1 {name=p42 lab=VSS}
 C {lab_pin.sym} 1820 100 0 1 {name=p43 lab=VSS}
-T {4/4 um: matches mn1} 230 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=MN2 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=1.36p ad=1.36p ps=8.68u pd=8.68u
+T {0.5/2 um: diode of the core and of the lines} 230 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=MN2 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 270 0 1 {name=p44 lab=vn}
 C {lab_pin.sym} 180 300 0 0 {name=p45 lab=vn}
 C {lab_pin.sym} 220 330 0 1 {name=p46 lab=VSS}
 C {lab_pin.sym} 220 300 0 1 {name=p47 lab=VSS}
-T {1 x mp1: feeds the line mirror} 550 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 300 0 0 {name=MP3 l=1u w=1.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.374p ad=0.374p ps=2.88u pd=2.88u
+T {minimum: holds vpg at vdda in pd} 550 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 300 0 0 {name=MPD1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 540 270 0 1 {name=p48 lab=VDDA}
-C {lab_pin.sym} 500 300 0 0 {name=p49 lab=vpg}
-C {lab_pin.sym} 540 330 0 1 {name=p50 lab=vo}
+C {lab_pin.sym} 500 300 0 0 {name=p49 lab=pdb}
+C {lab_pin.sym} 540 330 0 1 {name=p50 lab=vpg}
 C {lab_pin.sym} 540 300 0 1 {name=p51 lab=VDDA}
-T {0.5/2 um: vo near the line drains,
-so the copy holds at 1.08 v} 870 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 300 0 0 {name=MN3 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.17p ad=0.17p ps=1.68u pd=1.68u
+T {minimum: clears vn in pd} 870 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 300 0 0 {name=MND1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 860 270 0 1 {name=p52 lab=vo}
-C {lab_pin.sym} 820 300 0 0 {name=p53 lab=vo}
+C {lab_pin.sym} 860 270 0 1 {name=p52 lab=vn}
+C {lab_pin.sym} 820 300 0 0 {name=p53 lab=PD}
 C {lab_pin.sym} 860 330 0 1 {name=p54 lab=VSS}
 C {lab_pin.sym} 860 300 0 1 {name=p55 lab=VSS}
-T {minimum: holds vpg at vdda in pd} 1190 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 300 0 0 {name=MPD1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.102p ad=0.102p ps=1.28u pd=1.28u
+T {0.5 um: pulls vpg down in ns} 1190 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 300 0 0 {name=MS1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1180 270 0 1 {name=p56 lab=VDDA}
-C {lab_pin.sym} 1140 300 0 0 {name=p57 lab=pdb}
-C {lab_pin.sym} 1180 330 0 1 {name=p58 lab=vpg}
-C {lab_pin.sym} 1180 300 0 1 {name=p59 lab=VDDA}
-T {minimum: clears vn in pd} 1510 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 300 0 0 {name=MND1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.102p ad=0.102p ps=1.28u pd=1.28u
+C {lab_pin.sym} 1180 270 0 1 {name=p56 lab=vpg}
+C {lab_pin.sym} 1140 300 0 0 {name=p57 lab=x}
+C {lab_pin.sym} 1180 330 0 1 {name=p58 lab=sx}
+C {lab_pin.sym} 1180 300 0 1 {name=p59 lab=VSS}
+T {0.5 um: in series with ms1} 1510 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 300 0 0 {name=MS2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1500 270 0 1 {name=p60 lab=vn}
-C {lab_pin.sym} 1460 300 0 0 {name=p61 lab=PD}
+C {lab_pin.sym} 1500 270 0 1 {name=p60 lab=sx}
+C {lab_pin.sym} 1460 300 0 0 {name=p61 lab=pdb}
 C {lab_pin.sym} 1500 330 0 1 {name=p62 lab=VSS}
 C {lab_pin.sym} 1500 300 0 1 {name=p63 lab=VSS}
-T {minimum: clears vo in pd} 1830 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 300 0 0 {name=MND2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.102p ad=0.102p ps=1.28u pd=1.28u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1820 270 0 1 {name=p64 lab=vo}
-C {lab_pin.sym} 1780 300 0 0 {name=p65 lab=PD}
-C {lab_pin.sym} 1820 330 0 1 {name=p66 lab=VSS}
-C {lab_pin.sym} 1820 300 0 1 {name=p67 lab=VSS}
-T {0.5 um: pulls vpg down in ns} 230 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 500 0 0 {name=MS1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.17p ad=0.17p ps=1.68u pd=1.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 220 470 0 1 {name=p68 lab=vpg}
-C {lab_pin.sym} 180 500 0 0 {name=p69 lab=x}
-C {lab_pin.sym} 220 530 0 1 {name=p70 lab=sx}
-C {lab_pin.sym} 220 500 0 1 {name=p71 lab=VSS}
-T {0.5 um: in series with ms1} 550 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 500 0 0 {name=MS2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.17p ad=0.17p ps=1.68u pd=1.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 540 470 0 1 {name=p72 lab=sx}
-C {lab_pin.sym} 500 500 0 0 {name=p73 lab=pdb}
-C {lab_pin.sym} 540 530 0 1 {name=p74 lab=VSS}
-C {lab_pin.sym} 540 500 0 1 {name=p75 lab=VSS}
-T {10 um long: 0.1 ua keeper} 870 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 500 0 0 {name=MS3 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {10 um long: 0.1 ua keeper} 1830 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 300 0 0 {name=MS3 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 860 470 0 1 {name=p76 lab=VDDA}
-C {lab_pin.sym} 820 500 0 0 {name=p77 lab=PD}
-C {lab_pin.sym} 860 530 0 1 {name=p78 lab=x}
-C {lab_pin.sym} 860 500 0 1 {name=p79 lab=VDDA}
-T {1/0.5: beats ms3 once vn is up} 1190 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 500 0 0 {name=MS4 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 1820 270 0 1 {name=p64 lab=VDDA}
+C {lab_pin.sym} 1780 300 0 0 {name=p65 lab=PD}
+C {lab_pin.sym} 1820 330 0 1 {name=p66 lab=x}
+C {lab_pin.sym} 1820 300 0 1 {name=p67 lab=VDDA}
+T {1/0.5: beats ms3 once vn is up} 230 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 500 0 0 {name=MS4 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1180 470 0 1 {name=p80 lab=x}
-C {lab_pin.sym} 1140 500 0 0 {name=p81 lab=vn}
-C {lab_pin.sym} 1180 530 0 1 {name=p82 lab=VSS}
-C {lab_pin.sym} 1180 500 0 1 {name=p83 lab=VSS}
-T {minimum: presets x in pd} 1510 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1480 500 0 0 {name=MS5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 220 470 0 1 {name=p68 lab=x}
+C {lab_pin.sym} 180 500 0 0 {name=p69 lab=vn}
+C {lab_pin.sym} 220 530 0 1 {name=p70 lab=VSS}
+C {lab_pin.sym} 220 500 0 1 {name=p71 lab=VSS}
+T {minimum: presets x in pd} 550 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 500 0 0 {name=MS5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1500 470 0 1 {name=p84 lab=VDDA}
-C {lab_pin.sym} 1460 500 0 0 {name=p85 lab=pdb}
-C {lab_pin.sym} 1500 530 0 1 {name=p86 lab=x}
-C {lab_pin.sym} 1500 500 0 1 {name=p87 lab=VDDA}
+C {lab_pin.sym} 540 470 0 1 {name=p72 lab=VDDA}
+C {lab_pin.sym} 500 500 0 0 {name=p73 lab=pdb}
+C {lab_pin.sym} 540 530 0 1 {name=p74 lab=x}
+C {lab_pin.sym} 540 500 0 1 {name=p75 lab=VDDA}
 T {49 kohm on ct: the boost ends
-15 to 25 ns after pd falls} 1830 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 500 0 0 {name=RT w=0.5u l=96u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 470 0 0 {name=p88 lab=pdb}
-C {lab_pin.sym} 1800 530 0 0 {name=p89 lab=tb}
-T {0.49 pF} 230 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 700 0 0 {name=CT model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
-C {lab_pin.sym} 200 670 0 0 {name=p90 lab=tb}
-C {lab_pin.sym} 200 730 0 0 {name=p91 lab=VSS}
-T {minimum: clears tb in pd} 550 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 700 0 0 {name=MT1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+15 to 25 ns after pd falls} 870 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 500 0 0 {name=RT w=0.5u l=96u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 470 0 0 {name=p76 lab=pdb}
+C {lab_pin.sym} 840 530 0 0 {name=p77 lab=tb}
+T {0.49 pF} 1190 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1160 500 0 0 {name=CT model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {lab_pin.sym} 1160 470 0 0 {name=p78 lab=tb}
+C {lab_pin.sym} 1160 530 0 0 {name=p79 lab=VSS}
+T {minimum: clears tb in pd} 1510 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 500 0 0 {name=MT1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 540 670 0 1 {name=p92 lab=tb}
-C {lab_pin.sym} 500 700 0 0 {name=p93 lab=PD}
-C {lab_pin.sym} 540 730 0 1 {name=p94 lab=VSS}
-C {lab_pin.sym} 540 700 0 1 {name=p95 lab=VSS}
-T {0.5 um: timer inverter} 870 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 700 0 0 {name=MT2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 1500 470 0 1 {name=p80 lab=tb}
+C {lab_pin.sym} 1460 500 0 0 {name=p81 lab=PD}
+C {lab_pin.sym} 1500 530 0 1 {name=p82 lab=VSS}
+C {lab_pin.sym} 1500 500 0 1 {name=p83 lab=VSS}
+T {0.5 um: timer inverter} 1830 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 500 0 0 {name=MT2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1820 470 0 1 {name=p84 lab=VDDA}
+C {lab_pin.sym} 1780 500 0 0 {name=p85 lab=tb}
+C {lab_pin.sym} 1820 530 0 1 {name=p86 lab=tbi}
+C {lab_pin.sym} 1820 500 0 1 {name=p87 lab=VDDA}
+T {minimum} 230 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 700 0 0 {name=MT3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 220 670 0 1 {name=p88 lab=tbi}
+C {lab_pin.sym} 180 700 0 0 {name=p89 lab=tb}
+C {lab_pin.sym} 220 730 0 1 {name=p90 lab=VSS}
+C {lab_pin.sym} 220 700 0 1 {name=p91 lab=VSS}
+T {minimum: nand of tbi and pdb} 550 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 700 0 0 {name=MT4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 540 670 0 1 {name=p92 lab=VDDA}
+C {lab_pin.sym} 500 700 0 0 {name=p93 lab=tbi}
+C {lab_pin.sym} 540 730 0 1 {name=p94 lab=boostb}
+C {lab_pin.sym} 540 700 0 1 {name=p95 lab=VDDA}
+T {minimum} 870 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 700 0 0 {name=MT5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 860 670 0 1 {name=p96 lab=VDDA}
-C {lab_pin.sym} 820 700 0 0 {name=p97 lab=tb}
-C {lab_pin.sym} 860 730 0 1 {name=p98 lab=tbi}
+C {lab_pin.sym} 820 700 0 0 {name=p97 lab=pdb}
+C {lab_pin.sym} 860 730 0 1 {name=p98 lab=boostb}
 C {lab_pin.sym} 860 700 0 1 {name=p99 lab=VDDA}
-T {minimum} 1190 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 700 0 0 {name=MT3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.102p ad=0.102p ps=1.28u pd=1.28u
+T {0.5 um} 1190 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 700 0 0 {name=MT6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1180 670 0 1 {name=p100 lab=tbi}
-C {lab_pin.sym} 1140 700 0 0 {name=p101 lab=tb}
-C {lab_pin.sym} 1180 730 0 1 {name=p102 lab=VSS}
+C {lab_pin.sym} 1180 670 0 1 {name=p100 lab=boostb}
+C {lab_pin.sym} 1140 700 0 0 {name=p101 lab=tbi}
+C {lab_pin.sym} 1180 730 0 1 {name=p102 lab=st}
 C {lab_pin.sym} 1180 700 0 1 {name=p103 lab=VSS}
-T {minimum: nand of tbi and pdb} 1510 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1480 700 0 0 {name=MT4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.102p ad=0.102p ps=1.28u pd=1.28u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1500 670 0 1 {name=p104 lab=VDDA}
-C {lab_pin.sym} 1460 700 0 0 {name=p105 lab=tbi}
-C {lab_pin.sym} 1500 730 0 1 {name=p106 lab=boostb}
-C {lab_pin.sym} 1500 700 0 1 {name=p107 lab=VDDA}
-T {minimum} 1830 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 700 0 0 {name=MT5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.102p ad=0.102p ps=1.28u pd=1.28u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1820 670 0 1 {name=p108 lab=VDDA}
-C {lab_pin.sym} 1780 700 0 0 {name=p109 lab=pdb}
-C {lab_pin.sym} 1820 730 0 1 {name=p110 lab=boostb}
-C {lab_pin.sym} 1820 700 0 1 {name=p111 lab=VDDA}
-T {0.5 um} 230 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 900 0 0 {name=MT6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {0.5 um} 1510 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 700 0 0 {name=MT7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 220 870 0 1 {name=p112 lab=boostb}
-C {lab_pin.sym} 180 900 0 0 {name=p113 lab=tbi}
-C {lab_pin.sym} 220 930 0 1 {name=p114 lab=st}
-C {lab_pin.sym} 220 900 0 1 {name=p115 lab=VSS}
-T {0.5 um} 550 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 900 0 0 {name=MT7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.17p ad=0.17p ps=1.68u pd=1.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 540 870 0 1 {name=p116 lab=st}
-C {lab_pin.sym} 500 900 0 0 {name=p117 lab=pdb}
-C {lab_pin.sym} 540 930 0 1 {name=p118 lab=VSS}
-C {lab_pin.sym} 540 900 0 1 {name=p119 lab=VSS}
-T {1 um: boost switch} 870 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 900 0 0 {name=MB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 1500 670 0 1 {name=p104 lab=st}
+C {lab_pin.sym} 1460 700 0 0 {name=p105 lab=pdb}
+C {lab_pin.sym} 1500 730 0 1 {name=p106 lab=VSS}
+C {lab_pin.sym} 1500 700 0 1 {name=p107 lab=VSS}
+T {1 um: boost switch} 1830 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 700 0 0 {name=MB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 860 870 0 1 {name=p120 lab=VDDA}
-C {lab_pin.sym} 820 900 0 0 {name=p121 lab=boostb}
-C {lab_pin.sym} 860 930 0 1 {name=p122 lab=sb}
-C {lab_pin.sym} 860 900 0 1 {name=p123 lab=VDDA}
-T {2 x mp1: about three times the line current
-while the stage mirrors charge} 1190 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 900 0 0 {name=MB2 l=1u w=1.1u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 1820 670 0 1 {name=p108 lab=VDDA}
+C {lab_pin.sym} 1780 700 0 0 {name=p109 lab=boostb}
+C {lab_pin.sym} 1820 730 0 1 {name=p110 lab=sb}
+C {lab_pin.sym} 1820 700 0 1 {name=p111 lab=VDDA}
+T {1 x mp1 into vn: with the core loop, about
+three times the line current while the stage mirrors charge} 230 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 900 0 0 {name=MB2 l=1u w=1.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.374p ad=0.374p ps=2.88u pd=2.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1180 870 0 1 {name=p124 lab=sb}
-C {lab_pin.sym} 1140 900 0 0 {name=p125 lab=vpg}
-C {lab_pin.sym} 1180 930 0 1 {name=p126 lab=vo}
-C {lab_pin.sym} 1180 900 0 1 {name=p127 lab=VDDA}
-T {0.5/2 um as mn3: 5 ua, 3 % sigma} 1510 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 900 0 0 {name=MO1 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 220 870 0 1 {name=p112 lab=sb}
+C {lab_pin.sym} 180 900 0 0 {name=p113 lab=vpg}
+C {lab_pin.sym} 220 930 0 1 {name=p114 lab=vn}
+C {lab_pin.sym} 220 900 0 1 {name=p115 lab=VDDA}
+T {0.5/2 um as mn2: 5 ua, 3 % sigma} 550 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 900 0 0 {name=MO1 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1500 870 0 1 {name=p128 lab=IHS1}
-C {lab_pin.sym} 1460 900 0 0 {name=p129 lab=vo}
+C {lab_pin.sym} 540 870 0 1 {name=p116 lab=IHS1}
+C {lab_pin.sym} 500 900 0 0 {name=p117 lab=vn}
+C {lab_pin.sym} 540 930 0 1 {name=p118 lab=VSS}
+C {lab_pin.sym} 540 900 0 1 {name=p119 lab=VSS}
+T {0.5/2 um as mn2: 5 ua, 3 % sigma} 870 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 900 0 0 {name=MO2 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 860 870 0 1 {name=p120 lab=IHS2}
+C {lab_pin.sym} 820 900 0 0 {name=p121 lab=vn}
+C {lab_pin.sym} 860 930 0 1 {name=p122 lab=VSS}
+C {lab_pin.sym} 860 900 0 1 {name=p123 lab=VSS}
+T {0.5/2 um as mn2: 5 ua, 3 % sigma} 1190 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 900 0 0 {name=MO3 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1180 870 0 1 {name=p124 lab=IHS3}
+C {lab_pin.sym} 1140 900 0 0 {name=p125 lab=vn}
+C {lab_pin.sym} 1180 930 0 1 {name=p126 lab=VSS}
+C {lab_pin.sym} 1180 900 0 1 {name=p127 lab=VSS}
+T {0.5/2 um as mn2: 5 ua, 3 % sigma} 1510 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 900 0 0 {name=MO4 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1500 870 0 1 {name=p128 lab=IHS4}
+C {lab_pin.sym} 1460 900 0 0 {name=p129 lab=vn}
 C {lab_pin.sym} 1500 930 0 1 {name=p130 lab=VSS}
 C {lab_pin.sym} 1500 900 0 1 {name=p131 lab=VSS}
-T {0.5/2 um as mn3: 5 ua, 3 % sigma} 1830 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 900 0 0 {name=MO2 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {0.5/2 um as mn2: 5 ua, 3 % sigma} 1830 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 900 0 0 {name=MO5 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1820 870 0 1 {name=p132 lab=IHS2}
-C {lab_pin.sym} 1780 900 0 0 {name=p133 lab=vo}
+C {lab_pin.sym} 1820 870 0 1 {name=p132 lab=IHS5}
+C {lab_pin.sym} 1780 900 0 0 {name=p133 lab=vn}
 C {lab_pin.sym} 1820 930 0 1 {name=p134 lab=VSS}
 C {lab_pin.sym} 1820 900 0 1 {name=p135 lab=VSS}
-T {0.5/2 um as mn3: 5 ua, 3 % sigma} 230 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1100 0 0 {name=MO3 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {0.5/2 um as mn2: 5 ua, 3 % sigma} 230 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1100 0 0 {name=MO6 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 220 1070 0 1 {name=p136 lab=IHS3}
-C {lab_pin.sym} 180 1100 0 0 {name=p137 lab=vo}
+C {lab_pin.sym} 220 1070 0 1 {name=p136 lab=IHS6}
+C {lab_pin.sym} 180 1100 0 0 {name=p137 lab=vn}
 C {lab_pin.sym} 220 1130 0 1 {name=p138 lab=VSS}
 C {lab_pin.sym} 220 1100 0 1 {name=p139 lab=VSS}
-T {0.5/2 um as mn3: 5 ua, 3 % sigma} 550 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1100 0 0 {name=MO4 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {0.5/2 um as mn2: 5 ua, 3 % sigma} 550 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1100 0 0 {name=MO7 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 540 1070 0 1 {name=p140 lab=IHS4}
-C {lab_pin.sym} 500 1100 0 0 {name=p141 lab=vo}
+C {lab_pin.sym} 540 1070 0 1 {name=p140 lab=IHR1}
+C {lab_pin.sym} 500 1100 0 0 {name=p141 lab=vn}
 C {lab_pin.sym} 540 1130 0 1 {name=p142 lab=VSS}
 C {lab_pin.sym} 540 1100 0 1 {name=p143 lab=VSS}
-T {0.5/2 um as mn3: 5 ua, 3 % sigma} 870 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1100 0 0 {name=MO5 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {0.5/2 um as mn2: 5 ua, 3 % sigma} 870 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1100 0 0 {name=MO8 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 860 1070 0 1 {name=p144 lab=IHS5}
-C {lab_pin.sym} 820 1100 0 0 {name=p145 lab=vo}
+C {lab_pin.sym} 860 1070 0 1 {name=p144 lab=IHR2}
+C {lab_pin.sym} 820 1100 0 0 {name=p145 lab=vn}
 C {lab_pin.sym} 860 1130 0 1 {name=p146 lab=VSS}
 C {lab_pin.sym} 860 1100 0 1 {name=p147 lab=VSS}
-T {0.5/2 um as mn3: 5 ua, 3 % sigma} 1190 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1100 0 0 {name=MO6 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {0.5/2 um as mn2: 5 ua, 3 % sigma} 1190 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1100 0 0 {name=MO9 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1180 1070 0 1 {name=p148 lab=IHS6}
-C {lab_pin.sym} 1140 1100 0 0 {name=p149 lab=vo}
+C {lab_pin.sym} 1180 1070 0 1 {name=p148 lab=IHR3}
+C {lab_pin.sym} 1140 1100 0 0 {name=p149 lab=vn}
 C {lab_pin.sym} 1180 1130 0 1 {name=p150 lab=VSS}
 C {lab_pin.sym} 1180 1100 0 1 {name=p151 lab=VSS}
-T {0.5/2 um as mn3: 5 ua, 3 % sigma} 1510 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1100 0 0 {name=MO7 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {0.5/2 um as mn2: 5 ua, 3 % sigma} 1510 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1100 0 0 {name=MO10 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1500 1070 0 1 {name=p152 lab=IHR1}
-C {lab_pin.sym} 1460 1100 0 0 {name=p153 lab=vo}
+C {lab_pin.sym} 1500 1070 0 1 {name=p152 lab=IHR4}
+C {lab_pin.sym} 1460 1100 0 0 {name=p153 lab=vn}
 C {lab_pin.sym} 1500 1130 0 1 {name=p154 lab=VSS}
 C {lab_pin.sym} 1500 1100 0 1 {name=p155 lab=VSS}
-T {0.5/2 um as mn3: 5 ua, 3 % sigma} 1830 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1100 0 0 {name=MO8 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {0.5/2 um as mn2: 5 ua, 3 % sigma} 1830 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1100 0 0 {name=MO11 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1820 1070 0 1 {name=p156 lab=IHR2}
-C {lab_pin.sym} 1780 1100 0 0 {name=p157 lab=vo}
+C {lab_pin.sym} 1820 1070 0 1 {name=p156 lab=IHR5}
+C {lab_pin.sym} 1780 1100 0 0 {name=p157 lab=vn}
 C {lab_pin.sym} 1820 1130 0 1 {name=p158 lab=VSS}
 C {lab_pin.sym} 1820 1100 0 1 {name=p159 lab=VSS}
-T {0.5/2 um as mn3: 5 ua, 3 % sigma} 230 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1300 0 0 {name=MO9 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {0.5/2 um as mn2: 5 ua, 3 % sigma} 230 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1300 0 0 {name=MO12 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 220 1270 0 1 {name=p160 lab=IHR3}
-C {lab_pin.sym} 180 1300 0 0 {name=p161 lab=vo}
+C {lab_pin.sym} 220 1270 0 1 {name=p160 lab=IHR6}
+C {lab_pin.sym} 180 1300 0 0 {name=p161 lab=vn}
 C {lab_pin.sym} 220 1330 0 1 {name=p162 lab=VSS}
 C {lab_pin.sym} 220 1300 0 1 {name=p163 lab=VSS}
-T {0.5/2 um as mn3: 5 ua, 3 % sigma} 550 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1300 0 0 {name=MO10 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {0.5/2 um as mn2: 5 ua, 3 % sigma} 550 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1300 0 0 {name=MO13 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 540 1270 0 1 {name=p164 lab=IHR4}
-C {lab_pin.sym} 500 1300 0 0 {name=p165 lab=vo}
+C {lab_pin.sym} 540 1270 0 1 {name=p164 lab=IC1}
+C {lab_pin.sym} 500 1300 0 0 {name=p165 lab=vn}
 C {lab_pin.sym} 540 1330 0 1 {name=p166 lab=VSS}
 C {lab_pin.sym} 540 1300 0 1 {name=p167 lab=VSS}
-T {0.5/2 um as mn3: 5 ua, 3 % sigma} 870 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1300 0 0 {name=MO11 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {0.5/2 um as mn2: 5 ua, 3 % sigma} 870 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1300 0 0 {name=MO14 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 860 1270 0 1 {name=p168 lab=IHR5}
-C {lab_pin.sym} 820 1300 0 0 {name=p169 lab=vo}
+C {lab_pin.sym} 860 1270 0 1 {name=p168 lab=IC2}
+C {lab_pin.sym} 820 1300 0 0 {name=p169 lab=vn}
 C {lab_pin.sym} 860 1330 0 1 {name=p170 lab=VSS}
 C {lab_pin.sym} 860 1300 0 1 {name=p171 lab=VSS}
-T {0.5/2 um as mn3: 5 ua, 3 % sigma} 1190 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1300 0 0 {name=MO12 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {0.5/2 um as mn2: 5 ua, 3 % sigma} 1190 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1300 0 0 {name=MO15 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1180 1270 0 1 {name=p172 lab=IHR6}
-C {lab_pin.sym} 1140 1300 0 0 {name=p173 lab=vo}
+C {lab_pin.sym} 1180 1270 0 1 {name=p172 lab=IC3}
+C {lab_pin.sym} 1140 1300 0 0 {name=p173 lab=vn}
 C {lab_pin.sym} 1180 1330 0 1 {name=p174 lab=VSS}
 C {lab_pin.sym} 1180 1300 0 1 {name=p175 lab=VSS}
-T {0.5/2 um as mn3: 5 ua, 3 % sigma} 1510 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1300 0 0 {name=MO13 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {0.5/2 um as mn2: 5 ua, 3 % sigma} 1510 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1300 0 0 {name=MO16 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1500 1270 0 1 {name=p176 lab=IC1}
-C {lab_pin.sym} 1460 1300 0 0 {name=p177 lab=vo}
+C {lab_pin.sym} 1500 1270 0 1 {name=p176 lab=IC4}
+C {lab_pin.sym} 1460 1300 0 0 {name=p177 lab=vn}
 C {lab_pin.sym} 1500 1330 0 1 {name=p178 lab=VSS}
 C {lab_pin.sym} 1500 1300 0 1 {name=p179 lab=VSS}
-T {0.5/2 um as mn3: 5 ua, 3 % sigma} 1830 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1300 0 0 {name=MO14 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {0.5/2 um as mn2: 5 ua, 3 % sigma} 1830 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1300 0 0 {name=MO17 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1820 1270 0 1 {name=p180 lab=IC2}
-C {lab_pin.sym} 1780 1300 0 0 {name=p181 lab=vo}
+C {lab_pin.sym} 1820 1270 0 1 {name=p180 lab=IC5}
+C {lab_pin.sym} 1780 1300 0 0 {name=p181 lab=vn}
 C {lab_pin.sym} 1820 1330 0 1 {name=p182 lab=VSS}
 C {lab_pin.sym} 1820 1300 0 1 {name=p183 lab=VSS}
-T {0.5/2 um as mn3: 5 ua, 3 % sigma} 230 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1500 0 0 {name=MO15 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {0.5/2 um as mn2: 5 ua, 3 % sigma} 230 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1500 0 0 {name=MO18 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 220 1470 0 1 {name=p184 lab=IC3}
-C {lab_pin.sym} 180 1500 0 0 {name=p185 lab=vo}
+C {lab_pin.sym} 220 1470 0 1 {name=p184 lab=IC6}
+C {lab_pin.sym} 180 1500 0 0 {name=p185 lab=vn}
 C {lab_pin.sym} 220 1530 0 1 {name=p186 lab=VSS}
 C {lab_pin.sym} 220 1500 0 1 {name=p187 lab=VSS}
-T {0.5/2 um as mn3: 5 ua, 3 % sigma} 550 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1500 0 0 {name=MO16 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.17p ad=0.17p ps=1.68u pd=1.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 540 1470 0 1 {name=p188 lab=IC4}
-C {lab_pin.sym} 500 1500 0 0 {name=p189 lab=vo}
-C {lab_pin.sym} 540 1530 0 1 {name=p190 lab=VSS}
-C {lab_pin.sym} 540 1500 0 1 {name=p191 lab=VSS}
-T {0.5/2 um as mn3: 5 ua, 3 % sigma} 870 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1500 0 0 {name=MO17 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.17p ad=0.17p ps=1.68u pd=1.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 860 1470 0 1 {name=p192 lab=IC5}
-C {lab_pin.sym} 820 1500 0 0 {name=p193 lab=vo}
-C {lab_pin.sym} 860 1530 0 1 {name=p194 lab=VSS}
-C {lab_pin.sym} 860 1500 0 1 {name=p195 lab=VSS}
-T {0.5/2 um as mn3: 5 ua, 3 % sigma} 1190 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1500 0 0 {name=MO18 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.17p ad=0.17p ps=1.68u pd=1.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1180 1470 0 1 {name=p196 lab=IC6}
-C {lab_pin.sym} 1140 1500 0 0 {name=p197 lab=vo}
-C {lab_pin.sym} 1180 1530 0 1 {name=p198 lab=VSS}
-C {lab_pin.sym} 1180 1500 0 1 {name=p199 lab=VSS}
