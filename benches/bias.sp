@@ -263,6 +263,7 @@ linearize v(vcmh) v(vcmc)
 let hint = integ(v(vcmh))
 let cint = integ(v(vcmc))
 let last = length(time) - 1
+* linearize keeps the 50 ps step of the tran line, so 80 points are one period
 let span = 80
 let hav = (hint[span,last] - hint[0,last - span]) / 4e-9
 let cav = (cint[span,last] - cint[0,last - span]) / 4e-9
