@@ -361,3 +361,131 @@ C {lab_pin.sym} 220 1470 0 1 {name=p184 lab=IC6}
 C {lab_pin.sym} 180 1500 0 0 {name=p185 lab=vn}
 C {lab_pin.sym} 220 1530 0 1 {name=p186 lab=VSS}
 C {lab_pin.sym} 220 1500 0 1 {name=p187 lab=VSS}
+T {line pull-ups: in power-down each line is held at VDDA, so the stage mirrors shut at once} 200 1650 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1800 0 0 {name=MU1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 220 1770 0 1 {name=p900 lab=VDDA}
+C {lab_pin.sym} 180 1800 0 0 {name=p901 lab=pdb}
+C {lab_pin.sym} 220 1830 0 1 {name=p902 lab=IHS1}
+C {lab_pin.sym} 220 1800 0 1 {name=p903 lab=VDDA}
+T {0.3/0.13 um: 0.1 fF on the line, off while awake} 230 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1800 0 0 {name=MU2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 540 1770 0 1 {name=p904 lab=VDDA}
+C {lab_pin.sym} 500 1800 0 0 {name=p905 lab=pdb}
+C {lab_pin.sym} 540 1830 0 1 {name=p906 lab=IHS2}
+C {lab_pin.sym} 540 1800 0 1 {name=p907 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1800 0 0 {name=MU3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 860 1770 0 1 {name=p908 lab=VDDA}
+C {lab_pin.sym} 820 1800 0 0 {name=p909 lab=pdb}
+C {lab_pin.sym} 860 1830 0 1 {name=p910 lab=IHS3}
+C {lab_pin.sym} 860 1800 0 1 {name=p911 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1800 0 0 {name=MU4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1180 1770 0 1 {name=p912 lab=VDDA}
+C {lab_pin.sym} 1140 1800 0 0 {name=p913 lab=pdb}
+C {lab_pin.sym} 1180 1830 0 1 {name=p914 lab=IHS4}
+C {lab_pin.sym} 1180 1800 0 1 {name=p915 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 1800 0 0 {name=MU5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1500 1770 0 1 {name=p916 lab=VDDA}
+C {lab_pin.sym} 1460 1800 0 0 {name=p917 lab=pdb}
+C {lab_pin.sym} 1500 1830 0 1 {name=p918 lab=IHS5}
+C {lab_pin.sym} 1500 1800 0 1 {name=p919 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1800 0 0 {name=MU6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1820 1770 0 1 {name=p920 lab=VDDA}
+C {lab_pin.sym} 1780 1800 0 0 {name=p921 lab=pdb}
+C {lab_pin.sym} 1820 1830 0 1 {name=p922 lab=IHS6}
+C {lab_pin.sym} 1820 1800 0 1 {name=p923 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2000 0 0 {name=MU7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 220 1970 0 1 {name=p924 lab=VDDA}
+C {lab_pin.sym} 180 2000 0 0 {name=p925 lab=pdb}
+C {lab_pin.sym} 220 2030 0 1 {name=p926 lab=IHR1}
+C {lab_pin.sym} 220 2000 0 1 {name=p927 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 2000 0 0 {name=MU8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 540 1970 0 1 {name=p928 lab=VDDA}
+C {lab_pin.sym} 500 2000 0 0 {name=p929 lab=pdb}
+C {lab_pin.sym} 540 2030 0 1 {name=p930 lab=IHR2}
+C {lab_pin.sym} 540 2000 0 1 {name=p931 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 2000 0 0 {name=MU9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 860 1970 0 1 {name=p932 lab=VDDA}
+C {lab_pin.sym} 820 2000 0 0 {name=p933 lab=pdb}
+C {lab_pin.sym} 860 2030 0 1 {name=p934 lab=IHR3}
+C {lab_pin.sym} 860 2000 0 1 {name=p935 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 2000 0 0 {name=MU10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1180 1970 0 1 {name=p936 lab=VDDA}
+C {lab_pin.sym} 1140 2000 0 0 {name=p937 lab=pdb}
+C {lab_pin.sym} 1180 2030 0 1 {name=p938 lab=IHR4}
+C {lab_pin.sym} 1180 2000 0 1 {name=p939 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 2000 0 0 {name=MU11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1500 1970 0 1 {name=p940 lab=VDDA}
+C {lab_pin.sym} 1460 2000 0 0 {name=p941 lab=pdb}
+C {lab_pin.sym} 1500 2030 0 1 {name=p942 lab=IHR5}
+C {lab_pin.sym} 1500 2000 0 1 {name=p943 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2000 0 0 {name=MU12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1820 1970 0 1 {name=p944 lab=VDDA}
+C {lab_pin.sym} 1780 2000 0 0 {name=p945 lab=pdb}
+C {lab_pin.sym} 1820 2030 0 1 {name=p946 lab=IHR6}
+C {lab_pin.sym} 1820 2000 0 1 {name=p947 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2200 0 0 {name=MU13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 220 2170 0 1 {name=p948 lab=VDDA}
+C {lab_pin.sym} 180 2200 0 0 {name=p949 lab=pdb}
+C {lab_pin.sym} 220 2230 0 1 {name=p950 lab=IC1}
+C {lab_pin.sym} 220 2200 0 1 {name=p951 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 2200 0 0 {name=MU14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 540 2170 0 1 {name=p952 lab=VDDA}
+C {lab_pin.sym} 500 2200 0 0 {name=p953 lab=pdb}
+C {lab_pin.sym} 540 2230 0 1 {name=p954 lab=IC2}
+C {lab_pin.sym} 540 2200 0 1 {name=p955 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 2200 0 0 {name=MU15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 860 2170 0 1 {name=p956 lab=VDDA}
+C {lab_pin.sym} 820 2200 0 0 {name=p957 lab=pdb}
+C {lab_pin.sym} 860 2230 0 1 {name=p958 lab=IC3}
+C {lab_pin.sym} 860 2200 0 1 {name=p959 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 2200 0 0 {name=MU16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1180 2170 0 1 {name=p960 lab=VDDA}
+C {lab_pin.sym} 1140 2200 0 0 {name=p961 lab=pdb}
+C {lab_pin.sym} 1180 2230 0 1 {name=p962 lab=IC4}
+C {lab_pin.sym} 1180 2200 0 1 {name=p963 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 2200 0 0 {name=MU17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1500 2170 0 1 {name=p964 lab=VDDA}
+C {lab_pin.sym} 1460 2200 0 0 {name=p965 lab=pdb}
+C {lab_pin.sym} 1500 2230 0 1 {name=p966 lab=IC5}
+C {lab_pin.sym} 1500 2200 0 1 {name=p967 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2200 0 0 {name=MU18 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1820 2170 0 1 {name=p968 lab=VDDA}
+C {lab_pin.sym} 1780 2200 0 0 {name=p969 lab=pdb}
+C {lab_pin.sym} 1820 2230 0 1 {name=p970 lab=IC6}
+C {lab_pin.sym} 1820 2200 0 1 {name=p971 lab=VDDA}
