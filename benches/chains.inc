@@ -21,12 +21,18 @@ rrn rn_src rn 50
 * clocks in the order of the generator: at each boundary (0.1 ns after a CLK edge) one parity's resets
 * open, its compare clock rises 0.05 ns later, and the other parity's resets close one gap later
 .param gap=0.25n
+* the compare clocks of stages 1 to 5 fall 0.1 ns after their 0.85 ns deadline. When a compare clock
+* falls, the held gates rejoin N and kick charge through CS into the stage's own followers, and late in
+* the phase that kick reached the next stage's sample. Stage 6 feeds no stage and keeps its clock past
+* its own deadline of about 1.5 ns.
+.param width=0.92n
 vra_ ra_ 0 pulse(0 {vddd} {2.1n + gap} 30p 30p {2n - gap - 30p} 4n)
 vrb_ rb_ 0 pulse(0 {vddd} {0.1n + gap} 30p 30p {2n - gap - 30p} 4n)
 vtk_ tk_ 0 pulse(0 {vddd} {2.15n + gap} 30p 30p {2n - gap - 30p} 4n)
 vsh_ sh_ 0 pulse(0 {vddd} 0.18n 30p 30p {1.89n + gap} 4n)
-vca_ ca_ 0 pulse(0 {vddd} 2.15n 30p 30p 1.57n 4n)
-vcb_ cb_ 0 pulse(0 {vddd} 0.15n 30p 30p 1.57n 4n)
+vca_ ca_ 0 pulse(0 {vddd} 2.15n 30p 30p {width} 4n)
+vcb_ cb_ 0 pulse(0 {vddd} 0.15n 30p 30p {width} 4n)
+vcc_ cc_ 0 pulse(0 {vddd} 0.15n 30p 30p 1.57n 4n)
 xbra ra ra_ vddd 0 sg13g2_buf_8
 xbrb rb rb_ vddd 0 sg13g2_buf_8
 xbrna rna ra_ vddd 0 sg13g2_buf_8
@@ -37,6 +43,7 @@ xbsh sht sh_ vddd 0 sg13g2_buf_2
 xbshb shtb sh_ vddd 0 sg13g2_inv_2
 xbca ca ca_ vddd 0 sg13g2_buf_4
 xbcb cb cb_ vddd 0 sg13g2_buf_4
+xbcc cc cc_ vddd 0 sg13g2_buf_4
 
 * every select at bit = 1; the chain outputs, which are all that is measured, do not depend on them
 vhi hi 0 {vddd}
@@ -49,7 +56,7 @@ xs2 vdda 0 s1n s1p s2p s2n r1n r1p r2p r2n rb rnb cb vcmh vcmc ihs2 ihr2 ic2 b2 
 xs3 vdda 0 s2n s2p s3p s3n r2n r2p r3p r3n ra rna ca vcmh vcmc ihs3 ihr3 ic3 b3 b3b hi lo hi lo stage3
 xs4 vdda 0 s3n s3p s4p s4n r3n r3p r4p r4n rb rnb cb vcmh vcmc ihs4 ihr4 ic4 b4 b4b hi lo hi lo hi lo stage4
 xs5 vdda 0 s4n s4p s5p s5n r4n r4p r5p r5n ra rna ca vcmh vcmc ihs5 ihr5 ic5 b5 b5b hi lo hi lo hi lo hi lo stage5
-xs6 vdda 0 s5n s5p s6p s6n r5n r5p r6p r6n rb rnb cb vcmh vcmc ihs6 ihr6 ic6 b6 b6b hi lo hi lo hi lo hi lo hi lo stage6
+xs6 vdda 0 s5n s5p s6p s6n r5n r5p r6p r6n rb rnb cc vcmh vcmc ihs6 ihr6 ic6 b6 b6b hi lo hi lo hi lo hi lo hi lo stage6
 
 .control
 save v(s1p) v(s1n) v(r1p) v(r1n) v(s2p) v(s2n) v(r2p) v(r2n) v(s3p) v(s3n) v(r3p) v(r3n) v(s4p) v(s4n) v(r4p) v(r4n) v(s5p) v(s5n) v(r5p) v(r5n) v(s6p) v(s6n) v(r6p) v(r6n)
