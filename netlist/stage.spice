@@ -162,6 +162,10 @@ xd_n VSS SOUTN RSTN VCMC dummy_load cd=35f ce=12.5f
 .subckt stage6 VDDA VSS SINP SINN SOUTP SOUTN RINP RINN ROUTP ROUTN RST RSTN CMP VCMH VCMC IBS IBR IBC BIT BITB S61H S61L S62H S62L S63H S63L S64H S64L S65H S65L
 xcore VDDA VSS SINP SINN SOUTP SOUTN RINP RINN ROUTP ROUTN RST RSTN CMP VCMH VCMC IBS IBR IBC NP NN BIT BITB stage_core
 
+* the comparator of stage 6 keeps its gates held until its later deadline, so they rejoin N only 0.3 ns
+* before the stage samples again. A 6 um switch across the two nodes takes that kick off the followers.
+xmr_d NP RSTN NN VSS sg13_lv_nmos w=6u l=0.13u ng=2 m=1 as=2.04p ad=1.14p ps=8.72u pd=6.76u
+
 * dac: the replica lines crossed like the sample capacitors; bit j has 2^(5-j) units, whose switches
 * share one dacbit instance
 xbit1 VSS VCMC RSTN NP NN S61H S61L t1a t1b t1c t1d dacbit m=16
