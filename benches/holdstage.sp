@@ -13,26 +13,30 @@ xbias vdda 0 pd ihs1 ihs2 ihs3 ihs4 ihs5 ihs6 ihr1 ihr2 ihr3 ihr4 ihr5 ihr6 ic1 
 xvcm vdda 0 pd vcmh vcmc vcm
 
 * plates of stage 1 as the sampler leaves them: the input while it resets, the common mode while it holds
-vpp pp_src 0 pwl(0 {cm + vin / 2} {tw+9.3n} {cm + vin / 2} {tw+9.35n} {cm} {tw+11.75n} {cm} {tw+11.8n} {cm + vin / 2})
-vpn pn_src 0 pwl(0 {cm - vin / 2} {tw+9.3n} {cm - vin / 2} {tw+9.35n} {cm} {tw+11.75n} {cm} {tw+11.8n} {cm - vin / 2})
+vpp pp_src 0 pwl(0 {cm + vin / 2} {tw+9.3n} {cm + vin / 2} {tw+9.35n} {cm} {tw+11.55n} {cm} {tw+11.6n} {cm + vin / 2})
+vpn pn_src 0 pwl(0 {cm - vin / 2} {tw+9.3n} {cm - vin / 2} {tw+9.35n} {cm} {tw+11.55n} {cm} {tw+11.6n} {cm - vin / 2})
 rpp pp_src pp 50
 rpn pn_src pn 50
 
-* clocks as the generator makes them, from kit buffers; the last even hold runs on to show the settled value
-vra ra_src 0 pwl(0 {vddd} {tw+1.1n} {vddd} {tw+1.13n} 0 {tw+3.55n} 0 {tw+3.58n} {vddd} {tw+5.1n} {vddd} {tw+5.13n} 0 {tw+7.55n} 0 {tw+7.58n} {vddd} {tw+9.1n} {vddd} {tw+9.13n} 0 {tw+11.55n} 0 {tw+11.58n} {vddd})
-vrb rb_src 0 pwl(0 {vddd} {tw+3.1n} {vddd} {tw+3.13n} 0 {tw+5.55n} 0 {tw+5.58n} {vddd} {tw+7.1n} {vddd} {tw+7.13n} 0 {tw+9.55n} 0 {tw+9.58n} {vddd} {tw+11.1n} {vddd} {tw+11.13n} 0)
-vca ca_src 0 pwl(0 0 {tw+3.15n} 0 {tw+3.18n} {vddd} {tw+5.15n} {vddd} {tw+5.18n} 0 {tw+7.15n} 0 {tw+7.18n} {vddd} {tw+9.15n} {vddd} {tw+9.18n} 0 {tw+11.15n} 0 {tw+11.18n} {vddd})
+* clocks in the order of the generator, from kit buffers: at each boundary (tw + 1.1 ns + 2k) one
+* parity's resets open, its compare clock rises 0.05 ns later, and the other parity's resets close one
+* gap later. The node resets follow the resets, the compare clocks fall 0.95 ns after their edge as in
+* the chains testbenches, and the last even hold runs on to show the settled value.
+.param gap=0.25n
+vra ra_src 0 pwl(0 {vddd} {tw+1.1n} {vddd} {tw+1.13n} 0 {tw+3.1n+gap} 0 {tw+3.13n+gap} {vddd} {tw+5.1n} {vddd} {tw+5.13n} 0
++ {tw+7.1n+gap} 0 {tw+7.13n+gap} {vddd} {tw+9.1n} {vddd} {tw+9.13n} 0 {tw+11.1n+gap} 0 {tw+11.13n+gap} {vddd})
+vrb rb_src 0 pwl(0 {vddd} {tw+3.1n} {vddd} {tw+3.13n} 0 {tw+5.1n+gap} 0 {tw+5.13n+gap} {vddd} {tw+7.1n} {vddd} {tw+7.13n} 0
++ {tw+9.1n+gap} 0 {tw+9.13n+gap} {vddd} {tw+11.1n} {vddd} {tw+11.13n} 0)
+vca ca_src 0 pwl(0 0 {tw+3.15n} 0 {tw+3.18n} {vddd} {tw+4.1n} {vddd} {tw+4.13n} 0 {tw+7.15n} 0 {tw+7.18n} {vddd} {tw+8.1n} {vddd}
++ {tw+8.13n} 0 {tw+11.15n} 0 {tw+11.18n} {vddd} {tw+12.1n} {vddd} {tw+12.13n} 0)
+vcb cb_src 0 pwl(0 0 {tw+5.15n} 0 {tw+5.18n} {vddd} {tw+6.1n} {vddd} {tw+6.13n} 0 {tw+9.15n} 0 {tw+9.18n} {vddd} {tw+10.1n} {vddd}
++ {tw+10.13n} 0 {tw+13.15n} 0 {tw+13.18n} {vddd} {tw+14.1n} {vddd} {tw+14.13n} 0)
 xbra ra ra_src vddd 0 sg13g2_buf_8
 xbrb rb rb_src vddd 0 sg13g2_buf_8
+xbrna rna ra_src vddd 0 sg13g2_buf_8
+xbrnb rnb rb_src vddd 0 sg13g2_buf_8
 xbca ca ca_src vddd 0 sg13g2_buf_4
-xbcb cb ca_src vddd 0 sg13g2_inv_4
-* node resets as the generator makes them: open with the reset, close a delay cell later
-xdna rna_d ra vddd 0 sg13g2_dlygate4sd2_1
-xnna rna_n ra rna_d vddd 0 sg13g2_nand2_2
-xina rna rna_n vddd 0 sg13g2_inv_8
-xdnb rnb_d rb vddd 0 sg13g2_dlygate4sd2_1
-xnnb rnb_n rb rnb_d vddd 0 sg13g2_nand2_2
-xinb rnb rnb_n vddd 0 sg13g2_inv_8
+xbcb cb cb_src vddd 0 sg13g2_buf_4
 vhi hi 0 {vddd}
 vlo lo 0 0
 
@@ -53,7 +57,7 @@ meas tran top_p max v(s2p) from=111n to=116n
 meas tran top_n max v(s2n) from=111n to=116n
 meas tran supply find v(vdda) at=115n
 let stage_gain = settled / held1
-let settle_error_pct = 100 * (settled - at_compare) / settled
+let settle_error_pct = 100 * abs((settled - at_compare) / settled)
 let headroom_mv = 1000 * (supply - max(top_p, top_n))
 print stage_gain settle_error_pct headroom_mv
 .endc
