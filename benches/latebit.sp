@@ -1,14 +1,12 @@
 late dac bit of stage 3: n3 at the compare edge after an opposite sample and after an equal one
 .include ../netlist/frontend.spice
 .include ../netlist/stage.spice
-.include ../netlist/clkin.spice
-.include ../netlist/clkgen.spice
 .param cm=0.6
 * the figures are tens of microvolts on nodes near 0.2 V, below what reltol=1e-3 resolves
 .option reltol=1e-4
 
 vdda vdda 0 {vdd}
-* the logic supply ramps from 0 V with PD high, so the latches start from the trivial operating point
+* the logic supply ramps from 0 V, so the latches start from the trivial operating point
 vddd vddd 0 pwl(0 0 1n {vddd})
 
 * bias and common-mode levels awake from the operating point, so the run needs no wake-up
@@ -16,11 +14,7 @@ vbpd bpd 0 0
 xbias vdda 0 bpd ihs1 ihs2 ihs3 ihs4 ihs5 ihs6 ihr1 ihr2 ihr3 ihr4 ihr5 ihr6 ic1 ic2 ic3 ic4 ic5 ic6 bias
 xvcm vdda 0 bpd vcmh vcmc vcm
 
-* clock and power-down through 50 ohm with 50 ps edges; sample n is taken at the CLK edge at 10 + 4n ns
-vclk clk_src 0 pulse(0 {vddd} 2n 50p 50p 1.95n 4n)
-rclk clk_src clk 50
-vpd pd_src 0 pwl(0 0 1n {vddd} 1.2n {vddd} 1.25n 0)
-rpd pd_src pd 50
+* sample n is taken 0.1 ns after the CLK edge at 10 + 4n ns
 
 * differential input in mV, each sample changed 1.5 ns after its CLK edge while the sampler holds:
 * +72 for samples 0 to 8 except -70 at 4, -72 for 9 to 17 except +70 at 13, then +20 and +110;
@@ -40,9 +34,37 @@ vrn rn_src 0 {cm - 0.125}
 rrp rp_src rp 50
 rrn rn_src rn 50
 
-* clocks
-xin vddd 0 clk pd ck en clkin
-xgen vddd 0 ck en ra rb ca cb wa wb la lb trk trkb sht shtb cko rna rnb clkgen
+* clocks in the order of the new generator, from kit buffers, as in the chains testbenches: at each
+* boundary (0.1 ns after a CLK edge) one parity's resets open, its compare clock rises 0.05 ns later,
+* and the other parity's resets close one gap later. The deadline windows close 0.85 ns after the
+* compare edge, and the late selects are enabled from just after the deadline until the receiving stage
+* has reset.
+.param gap=0.25n
+.param width=0.92n
+vra_ ra_ 0 pulse(0 {vddd} {2.1n + gap} 30p 30p {2n - gap - 30p} 4n)
+vrb_ rb_ 0 pulse(0 {vddd} {0.1n + gap} 30p 30p {2n - gap - 30p} 4n)
+vtk_ tk_ 0 pulse(0 {vddd} {2.15n + gap} 30p 30p {2n - gap - 30p} 4n)
+vsh_ sh_ 0 pulse(0 {vddd} 0.18n 30p 30p {1.89n + gap} 4n)
+vca_ ca_ 0 pulse(0 {vddd} 2.15n 30p 30p {width} 4n)
+vcb_ cb_ 0 pulse(0 {vddd} 0.15n 30p 30p {width} 4n)
+vwa_ wa_ 0 pulse(0 {vddd} 2.15n 30p 30p 0.82n 4n)
+vwb_ wb_ 0 pulse(0 {vddd} 0.15n 30p 30p 0.82n 4n)
+vla_ la_ 0 pulse(0 {vddd} 1.05n 30p 30p 1.6n 4n)
+vlb_ lb_ 0 pulse(0 {vddd} 3.05n 30p 30p 1.6n 4n)
+xbra ra ra_ vddd 0 sg13g2_buf_8
+xbrb rb rb_ vddd 0 sg13g2_buf_8
+xbrna rna ra_ vddd 0 sg13g2_buf_8
+xbrnb rnb rb_ vddd 0 sg13g2_buf_8
+xbtk trk tk_ vddd 0 sg13g2_buf_2
+xbtkb trkb tk_ vddd 0 sg13g2_inv_2
+xbsh sht sh_ vddd 0 sg13g2_buf_2
+xbshb shtb sh_ vddd 0 sg13g2_inv_2
+xbca ca ca_ vddd 0 sg13g2_buf_4
+xbcb cb cb_ vddd 0 sg13g2_buf_4
+xbwa wa wa_ vddd 0 sg13g2_buf_2
+xbwb wb wb_ vddd 0 sg13g2_buf_2
+xbla la la_ vddd 0 sg13g2_buf_2
+xblb lb lb_ vddd 0 sg13g2_buf_2
 
 * deadline latches, selects and pipeline latches of bitlogic that stages 2 to 4 use
 xdl1 dl1 cmp1 wa vddd 0 sg13g2_dlhq_1
@@ -78,7 +100,6 @@ xw_trk trk 0 cparasitic c=10f
 xw_trkb trkb 0 cparasitic c=10f
 xw_sht sht 0 cparasitic c=10f
 xw_shtb shtb 0 cparasitic c=10f
-xw_cko cko 0 cparasitic c=10f
 xw_s21h s21h 0 cparasitic c=5f
 xw_s21l s21l 0 cparasitic c=5f
 xw_s31h s31h 0 cparasitic c=5f
@@ -94,8 +115,8 @@ xw_s43l s43l 0 cparasitic c=5f
 
 * loads of the stages and logic left out, so the clock edges keep their converter timing:
 * the reset switch gates as devices, the rest estimated
-xg5 vcmc ra vcmc 0 sg13_lv_nmos w=70u l=0.13u ng=1 m=1 as=23.80p ad=23.80p ps=140.68u pd=140.68u $ 70 um: reset gates of stage 5
-xg6 vcmc rb vcmc 0 sg13_lv_nmos w=71.2u l=0.13u ng=1 m=1 as=24.21p ad=24.21p ps=143.08u pd=143.08u $ 71.2 um: reset gates of stage 6
+xg5 vcmc ra vcmc 0 sg13_lv_nmos w=74u l=0.13u ng=1 m=1 as=25.16p ad=25.16p ps=148.68u pd=148.68u $ 74 um: reset gates of stage 5
+xg6 vcmc rb vcmc 0 sg13_lv_nmos w=75.2u l=0.13u ng=1 m=1 as=25.57p ad=25.57p ps=151.08u pd=151.08u $ 75.2 um: reset gates of stage 6
 xl_ra ra 0 cparasitic c=25f
 xl_rb rb 0 cparasitic c=25f
 xl_ca ca 0 cparasitic c=20f
@@ -104,7 +125,6 @@ xl_wa wa 0 cparasitic c=3f
 xl_wb wb 0 cparasitic c=6f
 xl_la la 0 cparasitic c=5f
 xl_lb lb 0 cparasitic c=5f
-xl_cko cko 0 cparasitic c=20f
 
 .csparam half={vddd / 2}
 
