@@ -41,16 +41,16 @@ rrn rn_src rn 50
 * has reset.
 .param gap=0.25n
 .param width=0.92n
-vra_ ra_ 0 pulse(0 {vddd} {2.1n + gap} 30p 30p {2n - gap - 30p} 4n)
-vrb_ rb_ 0 pulse(0 {vddd} {0.1n + gap} 30p 30p {2n - gap - 30p} 4n)
-vtk_ tk_ 0 pulse(0 {vddd} {2.15n + gap} 30p 30p {2n - gap - 30p} 4n)
-vsh_ sh_ 0 pulse(0 {vddd} 0.18n 30p 30p {1.89n + gap} 4n)
-vca_ ca_ 0 pulse(0 {vddd} 2.15n 30p 30p {width} 4n)
-vcb_ cb_ 0 pulse(0 {vddd} 0.15n 30p 30p {width} 4n)
-vwa_ wa_ 0 pulse(0 {vddd} 2.15n 30p 30p 0.82n 4n)
-vwb_ wb_ 0 pulse(0 {vddd} 0.15n 30p 30p 0.82n 4n)
-vla_ la_ 0 pulse(0 {vddd} 1.05n 30p 30p 1.6n 4n)
-vlb_ lb_ 0 pulse(0 {vddd} 3.05n 30p 30p 1.6n 4n)
+vra_ ra_ 0 pulse(0 {vddd} {0.1n + gap} 30p 30p {2n - gap - 30p} 4n)
+vrb_ rb_ 0 pulse(0 {vddd} {2.1n + gap} 30p 30p {2n - gap - 30p} 4n)
+vtk_ tk_ 0 pulse(0 {vddd} {0.15n + gap} 30p 30p {2n - gap - 30p} 4n)
+vsh_ sh_ 0 pulse(0 {vddd} 2.18n 30p 30p {1.89n + gap} 4n)
+vca_ ca_ 0 pulse(0 {vddd} 0.15n 30p 30p {width} 4n)
+vcb_ cb_ 0 pulse(0 {vddd} 2.15n 30p 30p {width} 4n)
+vwa_ wa_ 0 pulse(0 {vddd} 0.15n 30p 30p 0.82n 4n)
+vwb_ wb_ 0 pulse(0 {vddd} 2.15n 30p 30p 0.82n 4n)
+vla_ la_ 0 pulse(0 {vddd} 3.05n 30p 30p 1.6n 4n)
+vlb_ lb_ 0 pulse(0 {vddd} 1.05n 30p 30p 1.6n 4n)
 xbra ra ra_ vddd 0 sg13g2_buf_8
 xbrb rb rb_ vddd 0 sg13g2_buf_8
 xbrna rna ra_ vddd 0 sg13g2_buf_8
