@@ -1,39 +1,29 @@
-# Amplitude loss near Nyquist
+# Alternating input and the Nyquist loss
 
-The dynamic testbench (128 samples of a 123 MHz full-scale sine at tt, schematic) returned codes whose best-fitting line against the input has a slope of 0.915, with the hold clamps as first drawn (3 um, signoff run of 21 December 2026). Against the ideal quantizer at the fitted aperture delay the largest code error was 3 LSB, and the errors grew with the distance from mid-scale: code 60 for 63 and code 3 for 0. The 256-sample ramp at tt, whose consecutive samples differ by a quarter of an LSB, meets its rows. The loss therefore depends on the order of the samples.
+The chains_alternating testbench feeds both chains a full-scale input whose sign changes every sample, and holds the signal of each stage against its replica at the compare edge. Its row replica_gain_alternating allows 0.3 % at stages 2 to 6, as the constant input's row does. A sample that carries part of its neighbours fails this row, while the ramp, whose neighbouring samples differ by a quarter of an LSB, cannot show it. The first circuit lost 5 to 8 % of a 123 MHz sine this way (dynamic testbench at tt, schematic).
 
-## Cause
+## Mechanisms
 
-While stage k resets, its follower gate G is held at VCMH by the clamp switch, and stage k - 1 is already settling on the next sample, which reaches G through the hold capacitor. The clamp carries that current, so G sits off VCMH by the clamp's resistance times 100 fF times the slope of the previous follower output. The error is proportional to the next sample and is still present when stage k + 1 compares and when stage k lets go of G. Stage k + 1 therefore holds its own sample less a small fraction of the next one. The replica chain carries the same error, but its next sample equals its present one, so on a ramp the two chains keep the same gain. When the input changes sign from one sample to the next the fraction adds instead of cancelling, and the signal falls behind the replica by about 1.3 % per stage. Stage 1 shows the same effect through the input slope while it tracks (10 mV at its output at 123 MHz).
+Only steps pass down the chain, so anything that is still moving on a follower, or on a node that feeds one, when the next stage samples ends up in the sample. The replica's samples are all equal, so its share of its neighbours is a constant gain that the row cannot see. The signal's neighbours have the other sign, so the same share is a gain difference. Four paths were found.
 
-Two hand-written decks of the whole converter (tt, schematic) gave the same gain from stage 1 to stage 2 for the signal and the replica with a staircase of same-sign samples (0.813 and 0.815), and 0.805 against 0.815 with the same samples alternating in sign. The samples were held flat while the sampler tracked, so the input slope played no part.
+- While a stage resets, its clamps carry the current of the stage ahead settling on the next sample, so G sits off VCMH by the clamp resistance times 100 fF times that slope, and its own output, which the next stage is still following, moves with it. The current is differential, and the switches between the gates carry it with a third of the clamps' resistance.
+- When a compare clock falls, the comparator rejoins its held gates to N and kicks the stage's own followers through CS and the DAC capacitors while they return to rest. The compare clocks of stages 1 to 5 now fall 0.95 ns after the edge (see "Held gates kicked the transfer when the compare clock fell late").
+- At the start of tracking, stage 1 has just reset and its gates have returned to VCMH, which pushes the floating sampler plates back towards the last sample. The plates must then travel the sum of the two samples, and at ss -40 C the bootstrapped switches take about 0.35 ns after TRK to turn on, so the plates settle only about 0.8 ns after the reset. The error reaches stage 2 through the clamps of stage 1.
+- Every remaining residue shrinks with the followers' time constant, so less load on each follower helps all three paths above (see "Follower loaded by its own current source").
+
+Offsets that keep their sign also show in this row, as twice the offset over the sample. A copy of the deck with the shared-drain devices and the switches between the gates (ss -40 C, schematic) put about 0.3 mV of such offset on stage 4.
 
 ## Measurements
 
-The chains testbench, changed so that its input alternates between plus and minus full scale every sample, shows the loss at stage 6 in under three minutes. With a constant input the same circuit is within 0.2 % of the replica at every stage. Each line below is one hand-written run of that deck at tt (schematic), with the change named, and gives the signal's shortfall against the replica at stage 6 as the mean over five samples.
+The table gives the worst signal-to-replica difference of stages 2 to 6 (signoff sim of chains_alternating, schematic) as each change was added, at ss and -40 C unless stated. The interim clocks have a gap of 0.25 ns.
 
-| Change | Signal short of the replica at stage 6 | Chain gain, stage 6 over stage 1, constant input |
+| Circuit | Worst stage | Error |
 |---|---|---|
-| 3 um clamps, as first drawn | 6.8 % | 0.360 |
-| 6 um clamps, one finger | 3.7 % | 0.318 |
-| 6 um clamps, two fingers around one drain | 3.8 % | 0.341 |
-| 12 um clamps, four fingers | 2.6 % | 0.294 |
-| 2 um clamps and a 4 um switch between the two gates | 2.6 % | 0.317 |
-| 1 um clamps and an 8 um switch between the two gates | 1.9 % | 0.281 |
-| ideal 10 ohm switch in place of each clamp | 1.2 % | 0.404 |
-| 3 um clamps, follower current 1.5 times | 5.5 % | not run |
-| 3 um clamps, plate short of the sampler 0.42 ns later | 7.8 % | not run |
-| 3 um clamps, holds of stages 2 to 6 released 0.3 ns later | 3.4 % | not run |
-| 6 um two-finger clamps, holds released 0.3 ns later | 2.1 % | not run |
+| 6 um clamps, compare clocks 1.6 ns wide | 6 | 3.85 % |
+| shared-drain current sources and followers, switches between the gates, compare clocks of stages 1 to 5 falling at 0.95 ns | 6 | 0.41 % |
+| the same with 4 um clamps | 6 | 0.40 % |
+| the same with a 6 um switch across N of stage 6 (as built) | 4 | 0.269 % |
 
-The loss follows the clamp resistance, with a floor of about 1.2 % that an ideal clamp leaves. More follower current helps little, and every wider switch costs stage gain through its junction and overlap on G. Releasing the holds later gives the stage ahead more time to settle on the next sample before G is let go.
+Copies of the same deck that wrote stages 2 to 4 (ss -40 C, schematic) separated the paths. With the compare clocks falling early, doubling the follower current took stage 4 from 2.06 % to 0.62 %, 12 um clamps in four fingers took it to 1.21 % at a cost of 3 % of gain in each stage, and replacing the comparators by 50 fF capacitors left 2.42 %, so the comparators no longer set the error once their clocks fall early. The shared-drain devices alone gave 0.87 %, and with the switches between the gates 0.18 %. With the same devices but the compare clocks at 1.6 ns, stage 2 alone read 1.47 %.
 
-## Attempts
-
-Attempt 1 added a 6 um NMOS across the two hold gates of stage 1 alone, closed with the reset. It cut the slope error of stage 1 by five, lowered that stage's gain from 0.80 to 0.77, and left the dynamic record 7.5 % small with a 3 LSB error (signoff sim at tt on a copy, schematic). It was not kept.
-
-Attempt 2 draws each clamp as 6 um in two fingers around one drain, which halves its resistance for the same drain junction on G. The dynamic testbench (signoff sim at tt, schematic, 21 December 2026) then gives a slope of 0.948 and a largest code error of 2 LSB, with the aperture delay fitted at 0.47 ns. The stage gain falls to 0.807 at tt, 0.822 at ss and 0.791 at ff (holdstage testbench, schematic). The larger clamps also load VCMH more, so in the CI run of 21 December 2026 both VCM levels settled within 1 % in 278 ns at tt instead of 173 ns, and the bias started in 132 ns at ss instead of 104 ns; both rows were already open. This change is kept.
-
-Attempt 3 released the holds of stages 2 to 6 later, a delay cell after the phase edge and before the other parity's reset closes, while stage 1, the sampler and the compare clocks keep their edges. In the clock generator this opens the even reset and a new late odd reset (for stages 3 and 5) from a tap of the gap's delay chain, which the clockgen testbench (at tt, on a copy) put 0.33 ns before the other reset closes. The compare edge then comes before the next stage lets go, so the comparator's kickback on the follower must be shown not to reach the held sample, and the rows on the edge order (clock_compare_lead, clock_phase_skew) must be restated for the new order. On a copy with this change (signoff sim of the dynamic testbench at tt, schematic, 21 December 2026) the record kept its amplitude (slope 0.999) and the aperture delay fitted at 0.36 ns, but the largest code error stayed at 2 LSB. The remaining errors sit at the thresholds of stages 1 and 2 (codes 32 for 30.0 and 31 for 34.0, 15 for 17.4 and 47 for 49.9), with the sign of the input slope, which is the tracking error of stage 1 described above. The ramp at tt on the same copy gave a DNL of 0.75 LSB, an INL of 0.66 LSB and one missing code, against 0.50, 0.25 and none without it, so the change was not kept. A held sample that now takes up part of the comparator's kickback would explain this, but it was not checked. The next step is to find what the later release lets into the ramp, then to combine the release with a stronger clamp on stage 1 alone, such as the gate-to-gate switch of attempt 1.
-
-The alternating input is now the chains_alternating testbench, whose row replica_gain_alternating holds the largest signal-to-replica difference of stages 2 to 6 to the same 0.3 % as the constant input's row. With the two-finger clamps it reads 2.95 % at tt (signoff sim, schematic) and stays open with conversion_nyquist, whose figure is 2 LSB after three recorded attempts.
+As built, the row reads 0.124 % at tt, 0.269 % at ss and 0.100 % at ff (signoff sim of chains_alternating, schematic). The dynamic testbench and conversion_nyquist have not been run on this circuit, and the sampler's slow start at ss -40 C is unchanged.

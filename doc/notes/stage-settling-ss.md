@@ -20,3 +20,5 @@ At ss -40 C, RA is high for only about 1.1 ns (1.4 ns at tt), because the reset 
 A fix must give each transfer about seven follower time constants at ss -40 C. Either the reset gap must stop spreading with the corner (a delay that does not follow process and temperature), or the followers must be faster at ss -40 C (more current, or a smaller load on each follower), and the signal and replica followers must settle at the same rate, not only to the same final value. Shorting the sampler plates only after the even stages have reset would keep the next sample off stage 2 while stage 3 samples it, at the cost of settling time in stage 1.
 
 The runs were the latebit testbench at tt, ss and ff, and copies of an earlier form of it that wrote the stage outputs and N3 at ss (reltol=1e-4) and tt (reltol=1e-3).
+
+With the stage as now built (shared-drain current sources and followers, switches between the hold gates) and the latebit testbench on kit-buffered clocks of the new order, n3_error_lsb is 0.0006 LSB at tt and 0.0055 LSB at ss -40 C (schematic, signoff sim), with the two references 0.0036 LSB apart at ss.
