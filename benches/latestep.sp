@@ -53,7 +53,7 @@ rrn rn_src rn 50
 
 * clocks
 xin vddd 0 clk pd ck en clkin
-xgen vddd 0 ck en ra rb ca cb wa wb la lb trk trkb sht shtb cko rna rnb clkgen
+xgen vddd 0 ck en ra rb ca cb wa wb w6 la lb trk trkb sht shtb cko rna rnb clkgen
 
 * deadline latches, selects and pipeline latch of bitlogic that stages 2 and 3 use
 xdl1 dl1 cmp1 wa vddd 0 sg13g2_dlhq_1

@@ -1,53 +1,77 @@
-.subckt clkgen VDDD VSS CK EN RA RB CA CB WA WB LA LB TRK TRKB SHT SHTB CKO RNA RNB
+.subckt clkgen VDDD VSS CK EN RA RB CA CB WA WB W6 LA LB TRK TRKB SHT SHTB CKO RNA RNB
 
 * phase split
 xin ckb CK CK VDDD VSS sg13g2_nand2_2 $ x2, inputs tied: its slow fall mirrors the nand in the clock gate
-xp p ckb VDDD VSS sg13g2_inv_4 $ x4: one x2 gate and one inverter
-xpn pn p VDDD VSS sg13g2_inv_2 $ x2: two gates, one inverter, one delay cell
-xpa pa pn VDDD VSS sg13g2_inv_1 $ x1: one gate and one inverter
+xp p ckb VDDD VSS sg13g2_inv_2 $ x2: one gate and one inverter
 
-* non-overlap delay
-xdel1 pdn1 pn VDDD VSS sg13g2_dlygate4sd3_1 $ long-channel cell: least spread over corners
-xdel2 pdn pdn1 VDDD VSS sg13g2_dlygate4sd1_1 $ trims the gap
-xpd pd pdn VDDD VSS sg13g2_inv_1 $ x1: one gate input
+* reset pair
+* Light nands, cross-coupled so that a reset closes only three gate delays after the other has
+* opened. The feedback drives the top nmos, whose lower one is already on.
+xra0 ra0 fbb ckb VDDD VSS sg13g2_nand2_2 $ x2: one x4 and one inverter
+xfa1 fa1 ra0 VDDD VSS sg13g2_inv_1 $ x1: one inverter, light so the gap stays short
+xfba fba fa1 VDDD VSS sg13g2_inv_1 $ x1: one gate of the other reset
+xrb0 rb0 fba p VDDD VSS sg13g2_nand2_2 $ as xra0
+xfb1 fb1 rb0 VDDD VSS sg13g2_inv_1 $ as xfa1
+xfbb fbb fb1 VDDD VSS sg13g2_inv_1 $ as xfba
 
-* odd reset
-xra0 ra0 p pd VDDD VSS sg13g2_nor2_2 $ x2: one x4 and three gates
-xra1 ra1 ra0 VDDD VSS sg13g2_inv_4 $ x4: fanout 4 into x16
-xra2 RA ra1 VDDD VSS sg13g2_inv_16 $ x16: 150 ff of switch gates
-
-* even reset
-xrb0 rb0 pn pdn VDDD VSS sg13g2_nor2_2 $ x2: one x4 and one gate
-xrb1 rb1 rb0 VDDD VSS sg13g2_inv_4 $ x4: fanout 4 into x16
-xrb2 RB rb1 VDDD VSS sg13g2_inv_16 $ x16: 150 ff of switch gates
-
-* compare clocks, one stage behind the reset that opens
-xcb0 cb0 ra0 pn VDDD VSS sg13g2_nor2_1 $ x1: drives one x1
-xcb1 cb1 cb0 VDDD VSS sg13g2_inv_1 $ x1: fanout 4 into x4
-xcb2 CB cb1 VDDD VSS sg13g2_inv_4 $ x4: 40 ff of latch clocks
-xca0 ca0 rb0 pa VDDD VSS sg13g2_nor2_1 $ x1: drives one x1
-xca1 ca1 ca0 VDDD VSS sg13g2_inv_1 $ x1: fanout 4 into x4
-xca2 CA ca1 VDDD VSS sg13g2_inv_4 $ x4: 40 ff of latch clocks
+* reset drivers
+xra2 ra2 ra0 VDDD VSS sg13g2_inv_4 $ x4: fanout 4 into x16 and the compare gate
+xra3 ra3 ra2 VDDD VSS sg13g2_inv_16 $ x16: four x16, the deadline delay and the enable
+xra4 RA ra3 VDDD VSS sg13g2_inv_16 $ x16 and x1: 72 um of hold switch gates and wire, the x1 for the sampler controls
+xra5 RA ra3 VDDD VSS sg13g2_inv_1
+xna1 RNA ra3 VDDD VSS sg13g2_inv_16 $ two x16: 95 um of node and plate resets and nine latch clocks, so it opens before RA
+xna2 RNA ra3 VDDD VSS sg13g2_inv_16
+xrb2 rb2 rb0 VDDD VSS sg13g2_inv_4 $ as xra2
+xrb3 rb3 rb2 VDDD VSS sg13g2_inv_16 $ as xra3
+xrb4 RB rb3 VDDD VSS sg13g2_inv_16 $ x16: 72 um of hold switch gates and wire
+xnb1 RNB rb3 VDDD VSS sg13g2_inv_16 $ two x16: 116 um of resets and eleven latch clocks
+xnb2 RNB rb3 VDDD VSS sg13g2_inv_16
 
 * deadline delays
-xcbd1 cbd1 CB VDDD VSS sg13g2_dlygate4sd3_1 $ long-channel cell: tracks the comparator
-xcbd2 cbd cbd1 VDDD VSS sg13g2_dlygate4sd2_1 $ trims the deadline
-xcad1 cad1 CA VDDD VSS sg13g2_dlygate4sd3_1 $ long-channel cell: tracks the comparator
-xcad2 cad cad1 VDDD VSS sg13g2_dlygate4sd2_1 $ trims the deadline
+* Stacked short-channel gates: slow on the edge that starts the compare, fast to recover, and no
+* slower at 105 C than at -40 C. The two delays are alike, one for each parity.
+xdb1 db1 ra3 ra3 ra3 ra3 VDDD VSS sg13g2_nand4_1 $ four series nmos, the longest step
+xdb2 db2 db1 db1 VDDD VSS sg13g2_nor2_1 $ two series pmos on a slow edge, faster when hot
+xdb3 db3 db2 db2 VDDD VSS sg13g2_nand2_1 $ two series nmos
+xdb6 db6 db3 db3 VDDD VSS sg13g2_nor2_2 $ x2: trims the deadline to 0.84 ns at ss
+xdb4 db4 db6 VDDD VSS sg13g2_inv_2 $ x2: drives one x16
+xdb5 db5 db4 VDDD VSS sg13g2_inv_16 $ x16: a sharp edge for the windows, the enables and the bit-6 delay
+xda1 da1 rb3 rb3 rb3 rb3 VDDD VSS sg13g2_nand4_1 $ as xdb1
+xda2 da2 da1 da1 VDDD VSS sg13g2_nor2_1 $ as xdb2
+xda3 da3 da2 da2 VDDD VSS sg13g2_nand2_1 $ as xdb3
+xda6 da6 da3 da3 VDDD VSS sg13g2_nor2_2 $ as xdb6
+xda4 da4 da6 VDDD VSS sg13g2_inv_2 $ as xdb4
+xda5 da5 da4 VDDD VSS sg13g2_inv_16 $ as xdb5
+xd61 d61 db5 db5 db5 db5 VDDD VSS sg13g2_nand4_1 $ four series nmos: bit 6 closes about 0.65 ns after bits 2 and 4
+xd62 d62 d61 d61 d61 VDDD VSS sg13g2_nor3_1 $ three series pmos
+xd63 d63 d62 VDDD VSS sg13g2_inv_1 $ x1: light load on the stack
+xd64 d64 d63 VDDD VSS sg13g2_inv_2 $ x2: two gates
+
+* compare clocks
+* One for each parity, rising one stage after the reset that opens and falling after the last
+* deadline of its comparators: bit 6 for CB, bit 5 for CA. The reset drives the pmos next to the
+* output.
+xcb1 cb1 d64 ra2 VDDD VSS sg13g2_nor2_2 $ x2: one x4
+xcb2 cb2 cb1 VDDD VSS sg13g2_inv_4 $ x4: one x8 and two gates
+xcb CB cb2 VDDD VSS sg13g2_inv_8 $ x8: three comparator clocks and wire
+xca1 ca1 da5 rb2 VDDD VSS sg13g2_nor2_2 $ as xcb1
+xca2 ca2 ca1 VDDD VSS sg13g2_inv_4 $ as xcb2
+xca CA ca2 VDDD VSS sg13g2_inv_8 $ as xcb
 
 * deadline windows
-xwb WB cbd CB VDDD VSS sg13g2_nor2b_2 $ x2: 30 ff of latch gates
-xwa WA cad CA VDDD VSS sg13g2_nor2b_2 $ x2: 30 ff of latch gates
+xwb WB cb2 db5 VDDD VSS sg13g2_nor2_1 $ x1: two latch gates
+xw6 W6 cb2 d64 VDDD VSS sg13g2_nor2_1 $ x1: one latch gate
+xwa WA ca2 da5 VDDD VSS sg13g2_nor2_1 $ x1: three latch gates
 
-* late-select enables, after the window has closed
-xla0 la0 cbd VDDD VSS sg13g2_inv_1 $ x1: spends a stage
-xla1 la1 la0 VDDD VSS sg13g2_inv_1 $ x1: spends a stage
-xla2 la2 la1 VDDD VSS sg13g2_inv_1 $ x1: spends a stage
-xla3 LA la2 VDDD VSS sg13g2_inv_2 $ x2: 30 ff of select gates
-xlb0 lb0 cad VDDD VSS sg13g2_inv_1 $ x1: spends a stage
-xlb1 lb1 lb0 VDDD VSS sg13g2_inv_1 $ x1: spends a stage
-xlb2 lb2 lb1 VDDD VSS sg13g2_inv_1 $ x1: spends a stage
-xlb3 LB lb2 VDDD VSS sg13g2_inv_2 $ x2: 30 ff of select gates
+* late-select enables
+* On one stage after the window closes and off as the stage resets. The delay drives the top nmos
+* of the nands, whose lower one is already on.
+xla0 la0 db5 ra3 VDDD VSS sg13g2_nand2_2 $ two x2 in parallel: one x8 without a slow stack
+xla1 la0 db5 ra3 VDDD VSS sg13g2_nand2_2
+xla LA la0 VDDD VSS sg13g2_inv_8 $ x8: four select gates and wire
+xlb0 lb0 da5 rb3 VDDD VSS sg13g2_nand2_2 $ as xla0
+xlb1 lb0 da5 rb3 VDDD VSS sg13g2_nand2_2
+xlb LB lb0 VDDD VSS sg13g2_inv_8 $ x8: six select gates and wire
 
 * sampler controls
 xtr0 tr0 RA VDDD VSS sg13g2_inv_2 $ x2: drives two inverters
@@ -55,19 +79,10 @@ xtr1 TRK tr0 VDDD VSS sg13g2_inv_2 $ x2: 20 ff of bootstrap gates
 xtr2 tr2 tr0 VDDD VSS sg13g2_inv_1 $ x1: drives one x2
 xtr3 TRKB tr2 VDDD VSS sg13g2_inv_2 $ x2: 20 ff of bootstrap gates
 xenb enb EN VDDD VSS sg13g2_inv_1 $ x1: two gate inputs, static while running
-xsh SHT ra0 TRK enb VDDD VSS sg13g2_nor3_2 $ x2: 20 ff, taps the reset early so the short opens before TRK closes
-xshb SHTB ra0 TRK enb VDDD VSS sg13g2_or3_2 $ x2: 20 ff, own gate so SHTB trails SHT by one stage on both edges
+xsh SHT RA TRK enb VDDD VSS sg13g2_nor3_2 $ x2: 20 ff, off as RA closes and so before TRK closes
+xshb SHTB RA TRK enb VDDD VSS sg13g2_or3_2 $ x2: 20 ff, own gate so SHTB trails SHT by one stage on both edges
 
-* node and dac resets: open with RA and RB, close a delay cell later, so a comparator keeps its input
-* until its deadline latch has closed
-xnad nad ra0 VDDD VSS sg13g2_dlygate4sd2_1 $ delay cell: 0.3 ns at tt, past the deadline
-xna0 na0 ra0 nad VDDD VSS sg13g2_nand2_2 $ x2: drives one x8
-xna1 RNA na0 VDDD VSS sg13g2_inv_8 $ x8: 120 ff of node and plate resets
-xnbd nbd rb0 VDDD VSS sg13g2_dlygate4sd2_1 $ as xnad
-xnb0 nb0 rb0 nbd VDDD VSS sg13g2_nand2_2 $ as xna0
-xnb1 RNB nb0 VDDD VSS sg13g2_inv_8 $ as xna1
-
-* output register clock
-xco0 co0 pa VDDD VSS sg13g2_inv_1 $ x1: drives one x4
+* output register clock, rising with RA's falling edge
+xco0 co0 p VDDD VSS sg13g2_inv_1 $ x1: drives one x4
 xco1 CKO co0 VDDD VSS sg13g2_inv_4 $ x4: six flop clock pins and wire
 .ends clkgen

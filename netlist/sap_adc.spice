@@ -7,7 +7,7 @@ xvcm VDDA VSS PD VCMH VCMC vcm
 
 * clocks
 xclkin VDDD VSS CLK PD CK EN clkin
-xclkgen VDDD VSS CK EN RA RB CA CB WA WB LA LB TRK TRKB SHT SHTB CKO RNA RNB clkgen
+xclkgen VDDD VSS CK EN RA RB CA CB WA WB W6 LA LB TRK TRKB SHT SHTB CKO RNA RNB clkgen
 
 * samplers of both chains
 xfront_s VDDA VSS INP INN SPP SPN TRK TRKB SHT SHTB frontend
@@ -23,7 +23,7 @@ xstage6 VDDA VSS S5N S5P S6P S6N R5N R5P R6P R6N RB RNB CB VCMH VCMC IHS6 IHR6 I
 
 * deadline latches, bit pipeline, selects and output register; the pipeline latches open with the
 * node resets, so earlier selects change only while N is held at VCMC
-xbits VDDD VSS CMP1 CMP2 CMP3 CMP4 CMP5 CMP6 WA WB LA LB RNA RNB CKO S21H S21L S31H S31L S32H S32L S41H S41L S42H S42L S43H S43L S51H S51L S52H S52L S53H S53L S54H S54L S61H S61L S62H S62L S63H S63L S64H S64L S65H S65L DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 bitlogic
+xbits VDDD VSS CMP1 CMP2 CMP3 CMP4 CMP5 CMP6 WA WB W6 LA LB RNA RNB CKO S21H S21L S31H S31L S32H S32L S41H S41L S42H S42L S43H S43L S51H S51L S52H S52L S53H S53L S54H S54L S61H S61L S62H S62L S63H S63L S64H S64L S65H S65L DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 bitlogic
 
 * no wake-up sequencer yet, so READY stays low
 xready READY VDDD VSS sg13g2_tielo
