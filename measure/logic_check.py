@@ -12,6 +12,7 @@ BITS = 6
 LATENCY_NS = 16.0
 TAPS_ON_TIME = 5
 TAP_LATE = 5
+TAP_LAST_LATE = 6
 SEED = 1
 SAMPLES = 10
 FIRST_SAMPLE_NS = 10.0
@@ -19,6 +20,8 @@ PERIOD_NS = 4.0
 EDGE_NS = 0.05
 LATE_SAMPLE = 5
 LATE_BIT = 1
+LAST_ON_TIME_SAMPLE = 3
+LAST_LATE_SAMPLE = 7
 
 ROOT = Path(__file__).resolve().parent.parent
 PATTERN = ROOT / "tests" / "cases" / "bitlogic_pattern.csv"
@@ -41,6 +44,10 @@ def make_pattern(seed=SEED, samples=SAMPLES):
             tap = rng.randrange(TAPS_ON_TIME)
             if (n, k) == (LATE_SAMPLE, LATE_BIT):
                 bit, tap = 1, TAP_LATE
+            if (n, k) == (LAST_ON_TIME_SAMPLE, BITS):
+                bit, tap = 1, TAP_LATE
+            if (n, k) == (LAST_LATE_SAMPLE, BITS):
+                bit, tap = 1, TAP_LAST_LATE
             rows.append((n, k, bit, tap))
     return rows
 
@@ -63,7 +70,7 @@ def read_pattern(path):
             if len(line) != 4:
                 raise ValueError(f"{path}: bad row {line}")
             n, k, bit, tap = (int(field) for field in line)
-            if not (1 <= k <= BITS and bit in (0, 1) and 0 <= tap <= TAP_LATE and n >= 0):
+            if not (1 <= k <= BITS and bit in (0, 1) and 0 <= tap <= max_tap(k) and n >= 0):
                 raise ValueError(f"{path}: value out of range in {line}")
             rows.append((n, k, bit, tap))
     samples = 1 + max((row[0] for row in rows), default=-1)
@@ -72,12 +79,21 @@ def read_pattern(path):
     return rows
 
 
+def max_tap(comparator):
+    return TAP_LAST_LATE if comparator == BITS else TAP_LATE
+
+
+def is_late(comparator, tap):
+    """Tap 5 misses the deadline of bits 1 to 5 but not the later one of bit 6."""
+    return tap == max_tap(comparator)
+
+
 def expected_words(rows):
     """Bits that the logic must use and report: a late decision reads as 0."""
     samples = 1 + max(row[0] for row in rows)
     words = [[0] * BITS for _ in range(samples)]
     for n, k, bit, tap in rows:
-        words[n][k - 1] = 0 if tap == TAP_LATE else bit
+        words[n][k - 1] = 0 if is_late(k, tap) else bit
     return words
 
 
@@ -146,11 +162,13 @@ def level(waves, name, t, threshold):
 def check(waves, words):
     """Count wrong select and output bits; returns (errors, checks).
 
-    Each stage is checked three times per sample: just after its reset opens
-    the late pair must be off (its bit is not final yet), at mid-hold the
-    earlier selects must carry their bits, and at its compare edge every
-    select must. The late pair is not checked at mid-hold because at ss its
-    enable comes about 1.4 ns into a 2.8 ns hold phase.
+    Each stage is checked three times per sample. Just after its reset opens
+    the late pair must be off, because its bit is not final yet, and the
+    earlier selects must already carry their bits, because they may change
+    only while N is held at VCMC. At mid-hold the earlier selects must still
+    carry them, and at the compare edge every select must. The late pair is
+    not checked at mid-hold, because at ss its enable comes about 1.2 ns into
+    a hold phase of 2.2 ns.
     """
     for name in ("time", "vddd", "ra", "rb", "ca", "cb", "cko"):
         if name not in waves:
@@ -198,9 +216,10 @@ def check(waves, words):
             expect(f"s{m}{m - 1}h", opened[0] + 0.1, 0)
             expect(f"s{m}{m - 1}l", opened[0] + 0.1, 0)
             middle = (opened[0] + closed[0]) / 2
-            for j in range(1, m - 1):
-                expect(f"s{m}{j}h", middle, word[j - 1])
-                expect(f"s{m}{j}l", middle, 1 - word[j - 1])
+            for t in (opened[0] + 0.1, middle):
+                for j in range(1, m - 1):
+                    expect(f"s{m}{j}h", t, word[j - 1])
+                    expect(f"s{m}{j}l", t, 1 - word[j - 1])
             for j in range(1, m):
                 expect(f"s{m}{j}h", fired[0], word[j - 1])
                 expect(f"s{m}{j}l", fired[0], 1 - word[j - 1])

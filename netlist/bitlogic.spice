@@ -1,4 +1,4 @@
-.subckt bitlogic VDDD VSS CMP1 CMP2 CMP3 CMP4 CMP5 CMP6 WA WB LA LB RA RB CKO
+.subckt bitlogic VDDD VSS CMP1 CMP2 CMP3 CMP4 CMP5 CMP6 WA WB W6 LA LB RA RB CKO
 + S21H S21L S31H S31L S32H S32L S41H S41L S42H S42L
 + S43H S43L S51H S51L S52H S52L S53H S53L S54H S54L
 + S61H S61L S62H S62L S63H S63L S64H S64L S65H S65L
@@ -10,19 +10,36 @@ xdl2 dl2 CMP2 WB VDDD VSS sg13g2_dlhq_1 $ x1: four gate inputs at most
 xdl3 dl3 CMP3 WA VDDD VSS sg13g2_dlhq_1 $ x1: four gate inputs at most
 xdl4 dl4 CMP4 WB VDDD VSS sg13g2_dlhq_1 $ x1: four gate inputs at most
 xdl5 dl5 CMP5 WA VDDD VSS sg13g2_dlhq_1 $ x1: four gate inputs at most
-xdl6 dl6 CMP6 WB VDDD VSS sg13g2_dlhq_1 $ x1: four gate inputs at most
+xdl6 dl6 CMP6 W6 VDDD VSS sg13g2_dlhq_1 $ x1: one latch input
 
 * late-bit selects
-xs21h S21H dl1 LB VDDD VSS sg13g2_and2_1 $ x1: one switch gate
-xs21l S21L dl1 LB VDDD VSS sg13g2_nor2b_1 $ x1: one switch gate
-xs32h S32H dl2 LA VDDD VSS sg13g2_and2_1 $ x1: one switch gate
-xs32l S32L dl2 LA VDDD VSS sg13g2_nor2b_1 $ x1: one switch gate
-xs43h S43H dl3 LB VDDD VSS sg13g2_and2_1 $ x1: one switch gate
-xs43l S43L dl3 LB VDDD VSS sg13g2_nor2b_1 $ x1: one switch gate
-xs54h S54H dl4 LA VDDD VSS sg13g2_and2_1 $ x1: one switch gate
-xs54l S54L dl4 LA VDDD VSS sg13g2_nor2b_1 $ x1: one switch gate
-xs65h S65H dl5 LB VDDD VSS sg13g2_and2_1 $ x1: one switch gate
-xs65l S65L dl5 LB VDDD VSS sg13g2_nor2b_1 $ x1: one switch gate
+* Each select passes a nand and an x4 buffer. The enable drives the top nmos of the nand, whose
+* lower one has settled with the deadline latch.
+xdn1 dn1 dl1 VDDD VSS sg13g2_inv_1 $ x1: one gate
+xs21hn s21hn LB dl1 VDDD VSS sg13g2_nand2_2 $ x2: drives one x4 fast
+xs21h S21H s21hn VDDD VSS sg13g2_inv_4 $ x4: 32 switch gates at most and wire
+xs21ln s21ln LB dn1 VDDD VSS sg13g2_nand2_2 $ as xs21hn
+xs21l S21L s21ln VDDD VSS sg13g2_inv_4 $ as xs21h
+xdn2 dn2 dl2 VDDD VSS sg13g2_inv_1 $ as xdn1
+xs32hn s32hn LA dl2 VDDD VSS sg13g2_nand2_2 $ as xs21hn
+xs32h S32H s32hn VDDD VSS sg13g2_inv_4 $ as xs21h
+xs32ln s32ln LA dn2 VDDD VSS sg13g2_nand2_2 $ as xs21hn
+xs32l S32L s32ln VDDD VSS sg13g2_inv_4 $ as xs21h
+xdn3 dn3 dl3 VDDD VSS sg13g2_inv_1 $ as xdn1
+xs43hn s43hn LB dl3 VDDD VSS sg13g2_nand2_2 $ as xs21hn
+xs43h S43H s43hn VDDD VSS sg13g2_inv_4 $ as xs21h
+xs43ln s43ln LB dn3 VDDD VSS sg13g2_nand2_2 $ as xs21hn
+xs43l S43L s43ln VDDD VSS sg13g2_inv_4 $ as xs21h
+xdn4 dn4 dl4 VDDD VSS sg13g2_inv_1 $ as xdn1
+xs54hn s54hn LA dl4 VDDD VSS sg13g2_nand2_2 $ as xs21hn
+xs54h S54H s54hn VDDD VSS sg13g2_inv_4 $ as xs21h
+xs54ln s54ln LA dn4 VDDD VSS sg13g2_nand2_2 $ as xs21hn
+xs54l S54L s54ln VDDD VSS sg13g2_inv_4 $ as xs21h
+xdn5 dn5 dl5 VDDD VSS sg13g2_inv_1 $ as xdn1
+xs65hn s65hn LB dl5 VDDD VSS sg13g2_nand2_2 $ as xs21hn
+xs65h S65H s65hn VDDD VSS sg13g2_inv_4 $ as xs21h
+xs65ln s65ln LB dn5 VDDD VSS sg13g2_nand2_2 $ as xs21hn
+xs65l S65L s65ln VDDD VSS sg13g2_inv_4 $ as xs21h
 
 * bit pipeline
 xp13 S31H dl1 RA VDDD VSS sg13g2_dlhq_1 $ x1: one switch gate and one latch

@@ -4,7 +4,8 @@ import pytest
 from measure import logic_check as lc
 
 VDD = 1.2
-DELTA = 0.45
+GAP = 0.15
+LEAD = 0.03
 INSERTION = 0.35
 STEP = 0.02
 
@@ -15,11 +16,12 @@ def square(time, rise, fall):
     return (phase < np.mod(fall - rise, lc.PERIOD_NS)).astype(float)
 
 
-def ideal_waves(words, flip=None, shift=0.0, late_on=0.75):
+def ideal_waves(words, flip=None, shift=0.0, late_on=1.2, early_change=-0.5):
     """Waveforms of a correct design with the planned timing.
 
-    Earlier selects change while their stage resets; the late pair is on
-    from late_on after the hold starts until 0.7 ns after the compare edge.
+    Earlier selects change early_change after the hold starts, while their
+    stage resets; the late pair is on from late_on after the hold starts
+    until the stage's reset closes after its compare edge.
     """
     time = np.arange(0.0, 90.0, STEP)
     rise = lc.FIRST_SAMPLE_NS + INSERTION
@@ -28,10 +30,10 @@ def ideal_waves(words, flip=None, shift=0.0, late_on=0.75):
     waves = {
         "time": time,
         "vddd": np.full_like(time, VDD),
-        "ra": np.where(running, square(time, fall + DELTA, rise), 0.0),
-        "rb": np.where(running, square(time, rise + DELTA, fall), 1.0),
-        "ca": np.where(running, square(time, fall + 0.05, rise + 0.05), 0.0),
-        "cb": np.where(running, square(time, rise + 0.05, fall + 0.05), 1.0),
+        "ra": np.where(running, square(time, fall + GAP, rise), 0.0),
+        "rb": np.where(running, square(time, rise + GAP, fall), 1.0),
+        "ca": np.where(running, square(time, fall + LEAD, fall + 0.9), 0.0),
+        "cb": np.where(running, square(time, rise + LEAD, rise + 1.5), 0.0),
         "cko": np.where(running, square(time, rise, fall), 1.0),
     }
     for m in range(2, lc.BITS + 1):
@@ -41,9 +43,9 @@ def ideal_waves(words, flip=None, shift=0.0, late_on=0.75):
             for n, word in enumerate(words):
                 hold = rise + lc.PERIOD_NS * n + 2.0 * (m - 1) + shift
                 if j == m - 1:
-                    span = (time >= hold + late_on) & (time < hold + 2.75)
+                    span = (time >= hold + late_on) & (time < hold + 2.0 + GAP + 0.05)
                 else:
-                    span = (time >= hold - 0.5) & (time < hold + 3.5)
+                    span = (time >= hold + early_change) & (time < hold + 4.0 + early_change)
                 high[span] = word[j - 1]
                 low[span] = 1 - word[j - 1]
             waves[f"s{m}{j}h"] = high
@@ -70,7 +72,7 @@ def test_correct_design_has_no_errors():
     words = words_of()
     errors, checks = lc.check(ideal_waves(words), words)
     assert errors == 0
-    assert checks == len(words) * (10 + 20 + 30 + 6)
+    assert checks == len(words) * (10 + 20 + 20 + 30 + 6)
 
 
 def test_swapped_output_bits_are_caught():
@@ -88,8 +90,8 @@ def test_swapped_select_pair_is_caught():
     waves = ideal_waves(words)
     waves["s63h"], waves["s63l"] = waves["s63l"], waves["s63h"]
     errors, _ = lc.check(waves, words)
-    # checked at mid-hold and at the compare edge
-    assert errors == 4 * len(words)
+    # checked as the reset opens, at mid-hold and at the compare edge
+    assert errors == 6 * len(words)
 
 
 def test_one_wrong_bit_counts_once_per_check():
@@ -98,8 +100,8 @@ def test_one_wrong_bit_counts_once_per_check():
     wrong[4][2] ^= 1
     errors, _ = lc.check(ideal_waves(wrong), words)
     # bit 3 is the late bit of stage 4, checked at its compare edge, and an
-    # earlier bit of stages 5 and 6, checked at mid-hold and compare edge
-    assert errors == 2 + 2 * 4 + 1
+    # earlier bit of stages 5 and 6, checked three times each
+    assert errors == 2 + 2 * 6 + 1
 
 
 def test_selects_a_phase_late_are_caught():
@@ -122,12 +124,36 @@ def test_late_pair_after_the_compare_edge_is_caught():
     assert errors == 5 * len(words)
 
 
+def test_earlier_selects_changing_after_the_reset_opens_are_caught():
+    words = words_of()
+    errors, _ = lc.check(ideal_waves(words, early_change=0.3), words)
+    # only the check just after the reset opens sees the previous sample;
+    # before sample 0 both selects of each of the ten earlier pairs are off
+    expected = 10
+    for n in range(1, len(words)):
+        for m in range(3, lc.BITS + 1):
+            expected += 2 * sum(words[n][j] != words[n - 1][j] for j in range(m - 2))
+    assert expected > 0
+    assert errors == expected
+
+
 def test_late_decision_reads_as_zero():
     rows = lc.make_pattern()
-    late = [row for row in rows if row[3] == lc.TAP_LATE]
-    assert late == [(lc.LATE_SAMPLE, lc.LATE_BIT, 1, lc.TAP_LATE)]
+    slow = [row for row in rows if row[3] >= lc.TAP_LATE]
+    assert slow == [(lc.LAST_ON_TIME_SAMPLE, lc.BITS, 1, lc.TAP_LATE),
+                    (lc.LATE_SAMPLE, lc.LATE_BIT, 1, lc.TAP_LATE),
+                    (lc.LAST_LATE_SAMPLE, lc.BITS, 1, lc.TAP_LAST_LATE)]
     words = lc.expected_words(rows)
     assert words[lc.LATE_SAMPLE][lc.LATE_BIT - 1] == 0
+    assert words[lc.LAST_LATE_SAMPLE][lc.BITS - 1] == 0
+
+
+def test_bit6_takes_a_decision_that_bits_1_to_5_would_miss():
+    rows = lc.make_pattern()
+    words = lc.expected_words(rows)
+    assert words[lc.LAST_ON_TIME_SAMPLE][lc.BITS - 1] == 1
+    assert lc.is_late(1, lc.TAP_LATE) and not lc.is_late(lc.BITS, lc.TAP_LATE)
+    assert lc.is_late(lc.BITS, lc.TAP_LAST_LATE)
 
 
 def test_pattern_round_trip_and_committed_cases(tmp_path):
@@ -152,6 +178,7 @@ def test_stimulus_changes_while_the_comparator_resets():
     "sample,comparator,bit\n0,1,0\n",
     "sample,comparator,bit,tap\n0,1,2,0\n",
     "sample,comparator,bit,tap\n0,1,0,0\n",
+    "sample,comparator,bit,tap\n0,1,0,6\n0,2,0,0\n0,3,0,0\n0,4,0,0\n0,5,0,0\n0,6,0,0\n",
     "sample,comparator,bit,tap\n0,1,x,0\n0,2,0,0\n0,3,0,0\n0,4,0,0\n0,5,0,0\n0,6,0,0\n",
 ])
 def test_garbled_pattern_fails(tmp_path, text):
@@ -222,4 +249,4 @@ def test_committed_pattern_toggles_every_bit_and_uses_every_tap():
         bits = [word[k] for word in words]
         steps = set(zip(bits, bits[1:]))
         assert (0, 1) in steps and (1, 0) in steps
-    assert {row[3] for row in rows} == set(range(lc.TAP_LATE + 1))
+    assert {row[3] for row in rows} == set(range(lc.TAP_LAST_LATE + 1))

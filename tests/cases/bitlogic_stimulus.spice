@@ -9,4 +9,4 @@ vtap4 tap4 0 pwl(0n 0 17n 0 17.05n 3 21n 3 21.05n 1 25n 1 25.05n 4 29n 4 29.05n 
 vbit5 bit5 0 pwl(0n 0 19n 0 19.05n 1 23n 1 23.05n 0 27n 0 27.05n 0 31n 0 31.05n 0 35n 0 35.05n 1 39n 1 39.05n 1 43n 1 43.05n 1 47n 1 47.05n 1 51n 1 51.05n 0 55n 0 55.05n 1)
 vtap5 tap5 0 pwl(0n 0 19n 0 19.05n 1 23n 1 23.05n 2 27n 2 27.05n 3 31n 3 31.05n 1 35n 1 35.05n 4 39n 4 39.05n 0 43n 0 43.05n 4 47n 4 47.05n 4 51n 4 51.05n 3 55n 3 55.05n 3)
 vbit6 bit6 0 pwl(0n 0 21n 0 21.05n 0 25n 0 25.05n 0 29n 0 29.05n 1 33n 1 33.05n 1 37n 1 37.05n 1 41n 1 41.05n 1 45n 1 45.05n 1 49n 1 49.05n 1 53n 1 53.05n 1 57n 1 57.05n 0)
-vtap6 tap6 0 pwl(0n 0 21n 0 21.05n 3 25n 3 25.05n 0 29n 0 29.05n 4 33n 4 33.05n 0 37n 0 37.05n 4 41n 4 41.05n 4 45n 4 45.05n 1 49n 1 49.05n 3 53n 3 53.05n 4 57n 4 57.05n 1)
+vtap6 tap6 0 pwl(0n 0 21n 0 21.05n 3 25n 3 25.05n 0 29n 0 29.05n 4 33n 4 33.05n 5 37n 5 37.05n 4 41n 4 41.05n 4 45n 4 45.05n 1 49n 1 49.05n 6 53n 6 53.05n 4 57n 4 57.05n 1)
