@@ -14,7 +14,7 @@ vpd pds 0 pwl(0 0 1n {vddd} 1.2n {vddd} 1.25n 0)
 rpd pds pd 50
 
 xin vddd 0 clk pd ck en clkin
-xgen vddd 0 ck en ra rb ca cb wa wb w6 la lb trk trkb sht shtb cko rna rnb clkgen
+xgen vddd 0 ck en ra rb ca cb c6 wa wb w6 la lb trk trkb sht shtb cko rna rnb clkgen
 xbits vddd 0 cmp1 cmp2 cmp3 cmp4 cmp5 cmp6 wa wb w6 la lb rna rnb cko s21h s21l s31h s31l s32h
 + s32l s41h s41l s42h s42l s43h s43l s51h s51l s52h s52l s53h s53l s54h s54l s61h s61l
 + s62h s62l s63h s63l s64h s64l s65h s65l dout5 dout4 dout3 dout2 dout1 dout0 bitlogic
@@ -25,7 +25,8 @@ xwrb rb 0 cparasitic c=155f
 xwrna rna 0 cparasitic c=215f
 xwrnb rnb 0 cparasitic c=240f
 xwca ca 0 cparasitic c=55f
-xwcb cb 0 cparasitic c=55f
+xwcb cb 0 cparasitic c=37f
+xwc6 c6 0 cparasitic c=25f
 xwtrk trk 0 cparasitic c=20f
 xwtrkb trkb 0 cparasitic c=20f
 xwsht sht 0 cparasitic c=20f
@@ -74,7 +75,8 @@ xwdout0 dout0 0 cparasitic c=10f
 * Taps 0 to 4 are short-channel gates like the deadline delay, so they decide at about 0.1 to 0.6
 * of the deadline at every corner, ahead of it by more than the latch needs. Tap 5 decides after
 * the deadline on the odd clock and between the two deadlines on the even one. Tap 6, on
-* comparator 6 alone, decides after the bit-6 deadline.
+* comparator 6 alone, decides after the bit-6 deadline. The even taps run on C6, which rises with
+* CB and falls after the bit-6 deadline; the latches of bits 2 and 4 have closed long before.
 xta0 ta0 ca vddd 0 sg13g2_buf_1
 xta1 ta1 ca vddd 0 sg13g2_dlygate4sd1_1
 xta2a ta2a ta1 vddd 0 sg13g2_inv_1
@@ -83,11 +85,11 @@ xta3a ta3a ca ca ca ca vddd 0 sg13g2_nand4_1
 xta3 ta3 ta3a ta3a vddd 0 sg13g2_nor2_1
 xta4a ta4a ta3 vddd 0 sg13g2_inv_1
 xta4 ta4 ta4a vddd 0 sg13g2_inv_1
-xtb0 tb0 cb vddd 0 sg13g2_buf_1
-xtb1 tb1 cb vddd 0 sg13g2_dlygate4sd1_1
+xtb0 tb0 c6 vddd 0 sg13g2_buf_1
+xtb1 tb1 c6 vddd 0 sg13g2_dlygate4sd1_1
 xtb2a tb2a tb1 vddd 0 sg13g2_inv_1
 xtb2 tb2 tb2a vddd 0 sg13g2_inv_1
-xtb3a tb3a cb cb cb cb vddd 0 sg13g2_nand4_1
+xtb3a tb3a c6 c6 c6 c6 vddd 0 sg13g2_nand4_1
 xtb3 tb3 tb3a tb3a vddd 0 sg13g2_nor2_1
 xtb4a tb4a tb3 vddd 0 sg13g2_inv_1
 xtb4 tb4 tb4a vddd 0 sg13g2_inv_1
@@ -99,7 +101,7 @@ xtb5b tb5b tb5a tb5a tb5a vddd 0 sg13g2_nor3_1
 xtb5c tb5c tb5b tb5b vddd 0 sg13g2_nand2_1
 xtb5d tb5d tb5c tb5c vddd 0 sg13g2_nor2_1
 xtb5 tb5 tb5d vddd 0 sg13g2_dlygate4sd1_1
-xtb6a tb6a cb vddd 0 sg13g2_dlygate4sd3_1
+xtb6a tb6a c6 vddd 0 sg13g2_dlygate4sd3_1
 xtb6b tb6b tb6a vddd 0 sg13g2_dlygate4sd3_1
 xtb6c tb6c tb6b vddd 0 sg13g2_dlygate4sd3_1
 xtb6 tb6 tb6c vddd 0 sg13g2_dlygate4sd3_1

@@ -12,7 +12,7 @@ vpd pds 0 pwl(0 0 1n {vddd} 1.2n {vddd} 1.25n 0)
 rpd pds pd 50
 
 xin vddd 0 clk pd ck en clkin
-xgen vddd 0 ck en ra rb ca cb wa wb w6 la lb trk trkb sht shtb cko rna rnb clkgen
+xgen vddd 0 ck en ra rb ca cb c6 wa wb w6 la lb trk trkb sht shtb cko rna rnb clkgen
 
 * common-mode levels of the switches, ramped with the supply so that the operating point is at 0 V
 vh vhs 0 pwl(0 0 1n 0.15)
@@ -23,10 +23,10 @@ xdh vcmh 0 cparasitic c=2p
 xdc vcmc 0 cparasitic c=2p
 
 * reset loads of the converter: switch gates as devices, flop and latch clock pins as inverter gates
-xgra vcmh ra vcmh 0 sg13_lv_nmos w=72u l=0.13u ng=1 m=1 as=24.48p ad=24.48p ps=144.68u pd=144.68u $ hold switches of stages 1, 3 and 5
-xgrb vcmh rb vcmh 0 sg13_lv_nmos w=72u l=0.13u ng=1 m=1 as=24.48p ad=24.48p ps=144.68u pd=144.68u $ hold switches of stages 2, 4 and 6
+xgra vcmh ra vcmh 0 sg13_lv_nmos w=84u l=0.13u ng=1 m=1 as=28.56p ad=28.56p ps=168.68u pd=168.68u $ clamps and gate switches of stages 1, 3 and 5
+xgrb vcmh rb vcmh 0 sg13_lv_nmos w=84u l=0.13u ng=1 m=1 as=28.56p ad=28.56p ps=168.68u pd=168.68u $ clamps and gate switches of stages 2, 4 and 6
 xgrna vcmc rna vcmc 0 sg13_lv_nmos w=94.8u l=0.13u ng=1 m=1 as=32.23p ad=32.23p ps=190.28u pd=190.28u $ node, plate and dummy resets of stages 1, 3 and 5
-xgrnb vcmc rnb vcmc 0 sg13_lv_nmos w=110.4u l=0.13u ng=1 m=1 as=37.54p ad=37.54p ps=221.48u pd=221.48u $ the same of stages 2, 4 and 6 less the node reset below
+xgrnb vcmc rnb vcmc 0 sg13_lv_nmos w=116.4u l=0.13u ng=1 m=1 as=39.58p ad=39.58p ps=233.48u pd=233.48u $ the same of stages 2, 4 and 6, stage 6's node switch included, less the node reset below
 xpna vddd rna vddd vddd sg13_lv_pmos w=7.56u l=0.13u ng=1 m=1 as=2.57p ad=2.57p ps=15.8u pd=15.8u $ nine latch clock pins
 xnna 0 rna 0 0 sg13_lv_nmos w=6.66u l=0.13u ng=1 m=1 as=2.26p ad=2.26p ps=14u pd=14u
 xpnb vddd rnb vddd vddd sg13_lv_pmos w=9.24u l=0.13u ng=1 m=1 as=3.14p ad=3.14p ps=19.16u pd=19.16u $ eleven latch clock pins
@@ -36,13 +36,16 @@ xwrb rb 0 cparasitic c=40f
 xwrna rna 0 cparasitic c=40f
 xwrnb rnb 0 cparasitic c=40f
 
-* compare clocks: the clock inverters of three comparators each
-xpca vddd ca vddd vddd sg13_lv_pmos w=12u l=0.13u ng=1 m=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-xnca 0 ca 0 0 sg13_lv_nmos w=12u l=0.13u ng=1 m=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-xpcb vddd cb vddd vddd sg13_lv_pmos w=12u l=0.13u ng=1 m=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-xncb 0 cb 0 0 sg13_lv_nmos w=12u l=0.13u ng=1 m=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+* compare clocks: the clock pins of their comparators, 5.5 um of pmos and 5 um of nmos gate each
+xpca vddd ca vddd vddd sg13_lv_pmos w=16.5u l=0.13u ng=1 m=1 as=5.61p ad=5.61p ps=33.68u pd=33.68u $ stages 1, 3 and 5
+xnca 0 ca 0 0 sg13_lv_nmos w=15u l=0.13u ng=1 m=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
+xpcb vddd cb vddd vddd sg13_lv_pmos w=11u l=0.13u ng=1 m=1 as=3.74p ad=3.74p ps=22.68u pd=22.68u $ stages 2 and 4
+xncb 0 cb 0 0 sg13_lv_nmos w=10u l=0.13u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xpc6 vddd c6 vddd vddd sg13_lv_pmos w=5.5u l=0.13u ng=1 m=1 as=1.87p ad=1.87p ps=11.68u pd=11.68u $ stage 6
+xnc6 0 c6 0 0 sg13_lv_nmos w=5u l=0.13u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xwca ca 0 cparasitic c=15f
 xwcb cb 0 cparasitic c=15f
+xwc6 c6 0 cparasitic c=15f
 
 * deadline windows: latch gate pins and wire
 xwwa wa 0 cparasitic c=12f
@@ -77,7 +80,11 @@ bvrn vrns 0 v = v(vcmc) * 2.5 - (v(rnb) < 0.05 ? 0.06 : 0)
 rrn vrns vrn 200
 xlrp vrp 0 cparasitic c=200f
 xlrn vrn 0 cparasitic c=200f
-xbit 0 vcmc rnb vrp vrn np nn s21h s21l dacbit m=16
+xbit 0 vcmc rnb np nn s21h s21l ta tb tc td dacbit m=16
+xca ta vrp cap_cmim w=1.29u l=1.29u m=16
+xcb tb vrn cap_cmim w=1.29u l=1.29u m=16
+xcc tc vrp cap_cmim w=1.29u l=1.29u m=16
+xcd td vrn cap_cmim w=1.29u l=1.29u m=16
 xmrp np rnb vcmc 0 sg13_lv_nmos w=3u l=0.13u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xmrn nn rnb vcmc 0 sg13_lv_nmos w=3u l=0.13u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * sample capacitor, comparator pair and wire on each side
@@ -95,7 +102,7 @@ xwcko cko 0 cparasitic c=20f
 
 .control
 set num_threads=1
-save ra rb rna rnb ca cb wa wb w6 la lb trk sht np nn clk
+save ra rb rna rnb ca cb c6 wa wb w6 la lb trk sht np nn clk
 tran 5p 25n
 
 * even boundary after CLK rises at 18 ns: RA opens, CB fires, RB closes
@@ -109,6 +116,8 @@ meas tran wb_close when v(wb)=$&half fall=1 td=17.5n
 meas tran w6_close when v(w6)=$&half fall=1 td=17.5n
 meas tran la_rise when v(la)=$&half rise=1 td=17.5n
 meas tran cb_fall when v(cb)=$&half fall=1 td=17.5n
+meas tran c6_rise when v(c6)=$&half rise=1 td=17.5n
+meas tran c6_fall when v(c6)=$&half fall=1 td=17.5n
 meas tran trk_fall when v(trk)=$&half fall=1 td=17.5n
 meas tran sht_rise when v(sht)=$&half rise=1 td=17.5n
 
@@ -137,15 +146,15 @@ meas tran step_time when step=$&step_90 cross=1 td=$&wa_close
 let insertion_ns = insertion * 1e9
 let gap_ns = 1e9 * min(rb_close - ra_open, ra_close - rb_open)
 let gap_long_ns = 1e9 * max(rb_close - ra_open, ra_close - rb_open)
-let compare_lead_ns = 1e9 * min(cb_rise - ra_open, ca_rise - rb_open)
-let compare_to_reset_ns = 1e9 * min(min(rb_close, rnb_close) - cb_rise, min(ra_close, rna_close) - ca_rise)
+let compare_lead_ns = 1e9 * min(min(cb_rise, c6_rise) - ra_open, ca_rise - rb_open)
+let compare_to_reset_ns = 1e9 * min(min(rb_close, rnb_close) - max(cb_rise, c6_rise), min(ra_close, rna_close) - ca_rise)
 let deadline_ns = 1e9 * max(wb_close - cb_rise, wa_close - ca_rise)
-let deadline_last_ns = 1e9 * (w6_close - cb_rise)
+let deadline_last_ns = 1e9 * (w6_close - c6_rise)
 let transfer_ns = 1e9 * min(rb_open - rb_close, ra_next - ra_close)
 let late_after_deadline_ns = 1e9 * min(la_rise - wb_close, lb_rise - wa_close)
 let late_step_ns = 1e9 * (step_time - wa_close)
-let compare_after_deadline_ns = 1e9 * min(cb_fall - w6_close, ca_fall - wa_close)
-let compare_before_hold_ns = 1e9 * min(rb_open - cb_fall, ra_next - ca_fall)
+let compare_after_deadline_ns = 1e9 * min(min(cb_fall - wb_close, c6_fall - w6_close), ca_fall - wa_close)
+let compare_before_hold_ns = 1e9 * min(rb_open - max(cb_fall, c6_fall), ra_next - ca_fall)
 let node_reset_lead_ns = 1e9 * min(ra_open - rna_open, rb_open - rnb_open)
 let track_after_reset_ns = 1e9 * (trk_fall - ra_open)
 let short_gap_ns = 1e9 * min(sht_rise - trk_fall, trk_rise - sht_fall)

@@ -53,7 +53,7 @@ rrn rn_src rn 50
 
 * clocks
 xin vddd 0 clk pd ck en clkin
-xgen vddd 0 ck en ra rb ca cb wa wb w6 la lb trk trkb sht shtb cko rna rnb clkgen
+xgen vddd 0 ck en ra rb ca cb c6 wa wb w6 la lb trk trkb sht shtb cko rna rnb clkgen
 
 * deadline latches, selects and pipeline latch of bitlogic that stages 2 and 3 use
 xdl1 dl1 cmp1 wa vddd 0 sg13g2_dlhq_1
@@ -96,7 +96,8 @@ xg46 vcmc rb vcmc 0 sg13_lv_nmos w=138.8u l=0.13u ng=1 m=1 as=47.19p ad=47.19p p
 xl_ra ra 0 cparasitic c=25f
 xl_rb rb 0 cparasitic c=30f
 xl_ca ca 0 cparasitic c=20f
-xl_cb cb 0 cparasitic c=40f
+xl_cb cb 0 cparasitic c=20f
+xl_c6 c6 0 cparasitic c=35f
 xl_wa wa 0 cparasitic c=6f
 xl_wb wb 0 cparasitic c=6f
 xl_la la 0 cparasitic c=5f

@@ -1,4 +1,4 @@
-.subckt clkgen VDDD VSS CK EN RA RB CA CB WA WB W6 LA LB TRK TRKB SHT SHTB CKO RNA RNB
+.subckt clkgen VDDD VSS CK EN RA RB CA CB C6 WA WB W6 LA LB TRK TRKB SHT SHTB CKO RNA RNB
 
 * phase split
 xin ckb CK CK VDDD VSS sg13g2_nand2_2 $ x2, inputs tied: its slow fall mirrors the nand in the clock gate
@@ -42,25 +42,28 @@ xda3 da3 da2 da2 VDDD VSS sg13g2_nand2_1 $ as xdb3
 xda6 da6 da3 da3 VDDD VSS sg13g2_nor2_2 $ as xdb6
 xda4 da4 da6 VDDD VSS sg13g2_inv_2 $ as xdb4
 xda5 da5 da4 VDDD VSS sg13g2_inv_16 $ as xdb5
-xd61 d61 db5 db5 db5 db5 VDDD VSS sg13g2_nand4_1 $ four series nmos: bit 6 closes about 0.65 ns after bits 2 and 4
-xd62 d62 d61 d61 d61 VDDD VSS sg13g2_nor3_1 $ three series pmos
+xd61 d61 db5 db5 db5 db5 VDDD VSS sg13g2_nand4_1 $ four series nmos: bit 6 closes about 0.55 ns after bits 2 and 4
+xd62 d62 d61 d61 VDDD VSS sg13g2_nor2_1 $ two series pmos
 xd63 d63 d62 VDDD VSS sg13g2_inv_1 $ x1: light load on the stack
 xd64 d64 d63 VDDD VSS sg13g2_inv_2 $ x2: two gates
 
 * compare clocks
-* One for each parity, rising one stage after the reset that opens and falling after the last
-* deadline of its comparators: bit 6 for CB, bit 5 for CA. The reset drives the pmos next to the
-* output.
-xcb1 cb1 d64 ra2 VDDD VSS sg13g2_nor2_2 $ x2: one x4
-xcb2 cb2 cb1 VDDD VSS sg13g2_inv_4 $ x4: one x8 and two gates
-xcb CB cb2 VDDD VSS sg13g2_inv_8 $ x8: three comparator clocks and wire
+* Each rises one stage after the reset that opens and falls soon after the deadline of its comparators,
+* because a comparator that lets go of its held gates kicks N and, through CS, its own followers while
+* they return to rest; stage 6 has its own clock for its later deadline.
+xcb1 cb1 db5 ra2 VDDD VSS sg13g2_nor2_2 $ x2: one x4
+xcb2 cb2 cb1 VDDD VSS sg13g2_inv_4 $ x4: one x4 and the window gate
+xcb CB cb2 VDDD VSS sg13g2_inv_4 $ x4: two comparator clocks and wire
+xc61 c61 d64 ra2 VDDD VSS sg13g2_nor2_2 $ as xcb1
+xc62 c62 c61 VDDD VSS sg13g2_inv_2 $ x2: one x4 and the window gate
+xc6 C6 c62 VDDD VSS sg13g2_inv_4 $ x4: one comparator clock and the longest wire
 xca1 ca1 da5 rb2 VDDD VSS sg13g2_nor2_2 $ as xcb1
-xca2 ca2 ca1 VDDD VSS sg13g2_inv_4 $ as xcb2
-xca CA ca2 VDDD VSS sg13g2_inv_8 $ as xcb
+xca2 ca2 ca1 VDDD VSS sg13g2_inv_4 $ x4: one x8 and the window gate
+xca CA ca2 VDDD VSS sg13g2_inv_8 $ x8: three comparator clocks and wire
 
 * deadline windows
 xwb WB cb2 db5 VDDD VSS sg13g2_nor2_1 $ x1: two latch gates
-xw6 W6 cb2 d64 VDDD VSS sg13g2_nor2_1 $ x1: one latch gate
+xw6 W6 c62 d64 VDDD VSS sg13g2_nor2_1 $ x1: one latch gate
 xwa WA ca2 da5 VDDD VSS sg13g2_nor2_1 $ x1: three latch gates
 
 * late-select enables

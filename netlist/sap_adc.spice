@@ -7,7 +7,7 @@ xvcm VDDA VSS PD VCMH VCMC vcm
 
 * clocks
 xclkin VDDD VSS CLK PD CK EN clkin
-xclkgen VDDD VSS CK EN RA RB CA CB WA WB W6 LA LB TRK TRKB SHT SHTB CKO RNA RNB clkgen
+xclkgen VDDD VSS CK EN RA RB CA CB C6 WA WB W6 LA LB TRK TRKB SHT SHTB CKO RNA RNB clkgen
 
 * samplers of both chains
 xfront_s VDDA VSS INP INN SPP SPN TRK TRKB SHT SHTB frontend
@@ -19,7 +19,7 @@ xstage2 VDDA VSS S1N S1P S2P S2N R1N R1P R2P R2N RB RNB CB VCMH VCMC IHS2 IHR2 I
 xstage3 VDDA VSS S2N S2P S3P S3N R2N R2P R3P R3N RA RNA CA VCMH VCMC IHS3 IHR3 IC3 CMP3 CMPB3 S31H S31L S32H S32L stage3
 xstage4 VDDA VSS S3N S3P S4P S4N R3N R3P R4P R4N RB RNB CB VCMH VCMC IHS4 IHR4 IC4 CMP4 CMPB4 S41H S41L S42H S42L S43H S43L stage4
 xstage5 VDDA VSS S4N S4P S5P S5N R4N R4P R5P R5N RA RNA CA VCMH VCMC IHS5 IHR5 IC5 CMP5 CMPB5 S51H S51L S52H S52L S53H S53L S54H S54L stage5
-xstage6 VDDA VSS S5N S5P S6P S6N R5N R5P R6P R6N RB RNB CB VCMH VCMC IHS6 IHR6 IC6 CMP6 CMPB6 S61H S61L S62H S62L S63H S63L S64H S64L S65H S65L stage6
+xstage6 VDDA VSS S5N S5P S6P S6N R5N R5P R6P R6N RB RNB C6 VCMH VCMC IHS6 IHR6 IC6 CMP6 CMPB6 S61H S61L S62H S62L S63H S63L S64H S64L S65H S65L stage6
 
 * deadline latches, bit pipeline, selects and output register; the pipeline latches open with the
 * node resets, so earlier selects change only while N is held at VCMC
@@ -35,6 +35,7 @@ xw_rna RNA VSS cparasitic c=40f
 xw_rnb RNB VSS cparasitic c=40f
 xw_ca CA VSS cparasitic c=15f
 xw_cb CB VSS cparasitic c=15f
+xw_c6 C6 VSS cparasitic c=15f
 xw_trk TRK VSS cparasitic c=10f
 xw_trkb TRKB VSS cparasitic c=10f
 xw_sht SHT VSS cparasitic c=10f
