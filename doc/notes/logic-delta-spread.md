@@ -1,15 +1,7 @@
-# Reset gap cannot meet both of its limits with cell delays
+# Reset gap made of gates
 
-The reset gap Delta (RA falling to RB rising) is the compare lead plus compare_to_reset, and both come from the same CK edge through chains of kit cells. compare_to_reset must be 0.3 ns or more at ff -40 C, which needs Delta of about 0.34 ns there, and Delta must be 0.6 ns or less at ss. Cell delays do not allow both. In a transient of the kit cells at every corner, four chained sg13g2_inv_1 took 66 ps at ff -40 C and 162 ps at ss -40 C (ratio 2.46), and sg13g2_dlygate4sd3_1 took 244 ps at ff -40 C and 557 ps at ss 105 C (ratio 2.28, the smallest spread of the kit's delay cells). The plan's figure of 0.6 ns at ss assumed a fixed 0.3 ns between the early reset opening and the nominal phase boundary, but that interval is itself a chain of cells and spreads like the rest.
+The first clock generator had to keep every comparator's node N until its deadline, so a stage could reset only after a gap of delay cells. That gap spread from 0.39 ns at ff -40 C to 0.92 ns at ss 105 C, because four chained sg13g2_inv_1 and every kit delay cell spread by a factor of 2.3 to 2.5 over the corners, and the row of 0.6 ns at most was missed at ss. The comparator now holds its own input from its compare edge, so the stage can reset as soon as the comparator has fired, and the gap only has to keep the two resets apart.
 
-The clock generator keeps compare_to_reset, because a reset that closes on an undecided comparator corrupts a bit, while a longer gap only shortens settling. Its delay is a dlygate4sd3 and a dlygate4sd1 cell, chosen for the smallest spread. The results below are from the clockgen testbench on the schematic.
+The gap is now the loop of a cross-coupled pair of nand2_2 gates and two inverters on each side, which carry no load but the other nand, while the drivers of RA, RB, RNA and RNB hang on the nand outputs. The gap is three small gate delays and spreads like the gates, from 0.09 ns at ff -40 C to 0.22 ns at ss -40 C, which leaves 1.78 ns of transfer at ss against 1.75 ns. A slower loop was tried (nor2_1 gates, 0.10 ns at ff -40 C), which gave 0.27 ns at ss -40 C and a transfer of 1.72 ns, so the fast corner stays just under the planned 0.1 ns. The compare clock rises 0.03 to 0.08 ns after the reset that it follows opens, and the same stages' resets close 0.053 ns or more after it (ff -40 C), against the comparator's 0.05 ns to open its hold switches.
 
-| Corner | Delta (ns) | compare_to_reset (ns) |
-|---|---|---|
-| tt 27 C | 0.576 | 0.507 |
-| ss -40 C | 0.815 | 0.701 |
-| ss 105 C | 0.901 | 0.789 |
-| ff -40 C | 0.385 | 0.341 |
-| ff 105 C | 0.469 | 0.422 |
-
-The row delta_ns of 0.6 ns or less is therefore missed at ss by 0.22 to 0.30 ns, and the transfer and settling window of every stage at ss is that much shorter than in the plan's phase budget. compare_to_reset is 0.70 to 0.79 ns at ss, which matches the plan's decision time of 0.7 ns at 5 mV there, while a gap of 0.6 ns would leave about 0.5 ns. Meeting both limits needs a delay that does not follow the corner, such as a delay-locked loop on CLK, which is outside a standard-cell clock generator. The row stays unmet until the plan decides between these limits.
+The figures come from the clockgen testbench on the schematic (signoff sim at the nine corners, 21 December 2026).
