@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """Whole-converter runs on a ramp or a sine, split into chunks of separate ngspice processes.
 
-Each chunk starts awake: the supplies are up and PD is low from the start, and the bias lines, VCM nodes
-and bootstrap capacitors are set by .ic from an operating point of the bias and vcm cells that this run
-finds first, with the stage cells that load their lines. The nodes that float while a stage holds start
-at their reset levels and the reset synchroniser starts enabled, as after a long run of zero samples.
+Each chunk starts awake: VDDA is up and PD is low from the start, and the bias lines, VCM nodes and
+bootstrap capacitors are set by .ic from an operating point of the bias and vcm cells that this run finds
+first, with the stage cells that load their lines. The nodes that float while a stage holds start at
+their reset levels, as after a long run of zero samples. VDDD alone ramps up in the first nanosecond,
+because the whole converter has no operating point with the logic at full supply at every corner.
 Each chunk then converts PREROLL samples before its first measured one. The chunks run side by side,
 one single-thread ngspice process each, in a folder of their own.
 """
@@ -146,11 +147,6 @@ def awake_conditions(found):
         if stage != 2:
             for side in "pn":
                 levels[f"xadc.xstage{stage}.xd_{side}.d"] = vcmc
-
-    # reset synchroniser enabled: the slave node of each flop and its inverse
-    for flop in ("xsync1", "xsync2"):
-        levels[f"xadc.xclkin.{flop}.net5"] = "{vddd}"
-        levels[f"xadc.xclkin.{flop}.net2"] = 0
 
     entries = [f"v({node})={value if isinstance(value, str) else f'{value:.6g}'}" for node, value in levels.items()]
     return [".ic " + " ".join(entries[start:start + 8]) for start in range(0, len(entries), 8)]

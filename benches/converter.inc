@@ -1,8 +1,9 @@
 * converter on the bench: supplies, clock, power-down and reference through source impedances
-* a wake-up run ramps the supplies in the first nanosecond with PD high, because its operating point is
-* only found with everything at 0 V; an awake run (awake=1) starts at full supply from its .ic lines
+* a wake-up run ramps both supplies in the first nanosecond with PD high, because its operating point is
+* only found with everything at 0 V; an awake run (awake=1) starts VDDA at full supply from its .ic
+* lines and ramps VDDD alone, so the logic still starts from 0 V
 vdda vdda 0 pwl(0 {awake * vdd} 1n {vdd})
-vddd vddd 0 pwl(0 {awake * vddd} 1n {vddd})
+vddd vddd 0 pwl(0 0 1n {vddd})
 
 * clock: 250 MHz with 50 ps edges from 50 ohm
 vclk clk_src 0 pulse(0 {vddd} {clk_start} 50p 50p {clk_half - 50p} {clk_period})

@@ -58,10 +58,16 @@ xgen vddd 0 ck en ra rb ca cb c6 wa wb w6 la lb trk trkb sht shtb cko rna rnb cl
 * deadline latches, selects and pipeline latch of bitlogic that stages 2 and 3 use
 xdl1 dl1 cmp1 wa vddd 0 sg13g2_dlhq_1
 xdl2 dl2 cmp2 wb vddd 0 sg13g2_dlhq_1
-xs21h s21h dl1 lb vddd 0 sg13g2_and2_1
-xs21l s21l dl1 lb vddd 0 sg13g2_nor2b_1
-xs32h s32h dl2 la vddd 0 sg13g2_and2_1
-xs32l s32l dl2 la vddd 0 sg13g2_nor2b_1
+xdn1 dn1 dl1 vddd 0 sg13g2_inv_1
+xs21hn s21hn lb dl1 vddd 0 sg13g2_nand2_2
+xs21h s21h s21hn vddd 0 sg13g2_inv_4
+xs21ln s21ln lb dn1 vddd 0 sg13g2_nand2_2
+xs21l s21l s21ln vddd 0 sg13g2_inv_4
+xdn2 dn2 dl2 vddd 0 sg13g2_inv_1
+xs32hn s32hn la dl2 vddd 0 sg13g2_nand2_2
+xs32h s32h s32hn vddd 0 sg13g2_inv_4
+xs32ln s32ln la dn2 vddd 0 sg13g2_nand2_2
+xs32l s32l s32ln vddd 0 sg13g2_inv_4
 xp13 s31h dl1 rna vddd 0 sg13g2_dlhq_1
 xn13 s31l s31h vddd 0 sg13g2_inv_1
 
