@@ -296,5 +296,6 @@ ac dec 20 1k 10G
 let loop = mag(1 - i(vtf) / i(vth))
 let loop_gain = vecmax(loop)
 print loop_gain
+rusage
 .endc
 .end

@@ -133,5 +133,6 @@ set wr_vecnames
 wrdata bitlogic.dat vddd ra rb rna rnb ca cb cko s21h s21l s31h s31l s32h s32l s41h s41l s42h s42l s43h
 + s43l s51h s51l s52h s52l s53h s53l s54h s54l s61h s61l s62h s62l s63h s63l s64h s64l
 + s65h s65l dout5 dout4 dout3 dout2 dout1 dout0
+rusage
 .endc
 .end

@@ -107,4 +107,5 @@ end
 let gain_ratio_error_pct = 100 * worst
 let chain_gain = s6 / s1 / (sign6 * sign1)
 print gain_ratio_error_pct chain_gain
+rusage
 .endc

@@ -163,5 +163,6 @@ print insertion_ns
 print gap_ns gap_long_ns compare_lead_ns compare_to_reset_ns deadline_ns deadline_last_ns transfer_ns
 print late_after_deadline_ns late_step_ns compare_after_deadline_ns compare_before_hold_ns node_reset_lead_ns
 print track_after_reset_ns short_gap_ns phase_skew_ns
+rusage
 .endc
 .end

@@ -109,6 +109,7 @@ print decision_ns
 * mean supply current over one 4 ns period, IB included
 let supply_ua = -1e6 * supply
 print supply_ua
+rusage
 .endc
 
 .end

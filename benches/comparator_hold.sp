@@ -259,6 +259,7 @@ if abs(reached - -0.1m) > 0.02m
 end
 let held_drift_uv = 1e6 * vecmax(drift)
 print hold_errors held_drift_uv
+rusage
 .endc
 
 .end

@@ -66,6 +66,7 @@ let gate_noise_uv = 1e6 * onoise_total
 print gate_noise_uv
 let noise_uv = sqrt($cell_value ^ 2 + gate_noise_uv ^ 2)
 print noise_uv
+rusage
 .endc
 
 .end

@@ -52,6 +52,7 @@ if overdrive_n < overdrive_p
 end
 let tail_drop_v = v(vdda)[last] - v(xdut.lt)[last]
 print latch_overdrive_v tail_drop_v
+rusage
 .endc
 
 .end

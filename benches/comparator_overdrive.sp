@@ -279,6 +279,7 @@ meas tran close when v(wl)=$&half fall=1
 let window_ns = 1e9 * (close - edge)
 let late_decisions = late
 print window_ns late_decisions
+rusage
 .endc
 
 .end

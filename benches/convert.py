@@ -254,6 +254,7 @@ def ramp(env, chunks, count):
     print(f"missing_codes = {len(missing_codes(codes))}")
     print(f"code_error_lsb = {code_error(codes, ideal_codes(values, FULL_SCALE))}")
     print(f"first_code_error_lsb = {max(first_errors)}")
+    print(f"cpu_seconds = {seconds:.0f}")
     print(f"cpu_seconds_per_cycle = {seconds / cycles:.2f}")
     print(f"cpu_seconds_per_sample = {seconds / count:.2f}")
     np.savetxt(Path(env["SIGNOFF_DIR"]) / "ramp_codes.txt", np.column_stack([values, codes]), fmt="%.6e %d")
@@ -279,6 +280,7 @@ def dynamic(env, chunks, count, cycles_in):
     print(f"aperture_ns = {delay * 1e9:.3f}")
     print(f"code_error_lsb = {error}")
     print(f"power_mw = {power * 1e3:.3f}")
+    print(f"cpu_seconds = {seconds:.0f}")
     print(f"cpu_seconds_per_cycle = {seconds / cycles:.2f}")
     print(f"cpu_seconds_per_sample = {seconds / count:.2f}")
     np.savetxt(Path(env["SIGNOFF_DIR"]) / "sine_codes.txt", codes, fmt="%d")
@@ -311,6 +313,7 @@ def tie(env):
     for value, code in zip(found, codes):
         print(f"input {value * 1e3:+.6f} mV: code {code}, allowed {sorted(tie_rule.allowed_codes(value))}")
     print(f"tie_failures = {tie_rule.tie_failures(found, codes)}")
+    print(f"cpu_seconds = {seconds:.0f}")
     print(f"cpu_seconds_per_cycle = {seconds / cycles:.2f}")
 
 

@@ -60,4 +60,5 @@ let stage_gain = settled / held1
 let settle_error_pct = 100 * abs((settled - at_compare) / settled)
 let headroom_mv = 1000 * (supply - max(top_p, top_n))
 print stage_gain settle_error_pct headroom_mv
+rusage
 .endc

@@ -239,4 +239,5 @@ let both[0] = abs(opposite_p - equal_p - follower_p) / lsb
 let both[1] = abs(opposite_n - equal_n - follower_n) / lsb
 let charge_error_lsb = vecmax(both)
 print n3_gain n3_error_p_lsb n3_error_n_lsb n3_error_lsb reference_drift_lsb follower_error_lsb charge_error_lsb
+rusage
 .endc

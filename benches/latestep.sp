@@ -113,7 +113,7 @@ xl_cko cko 0 cparasitic c=20f
 .csparam half={vddd / 2}
 
 .control
-save v(xs2.np) v(xs2.nn) v(xs2.xcore.xcmp.dp) v(xs2.xcore.xcmp.dn) v(ca) v(cb) v(wa) v(cmp1) v(dl1) v(s21h) v(s21l) v(xs1.xcore.xcmp.lp) v(xs1.xcore.xcmp.ln)
+save v(xs2.np) v(xs2.nn) v(xs2.xcore.xcmp.dp) v(xs2.xcore.xcmp.dn) v(xs2.xcore.xcmp.hs) v(xs2.xcore.xhold_s.gp) v(ca) v(cb) v(wa) v(cmp1) v(dl1) v(s21h) v(s21l) v(xs1.xcore.xcmp.lp) v(xs1.xcore.xcmp.ln)
 tran 20p 87.2n 0 50p
 let n2 = v(xs2.np) - v(xs2.nn)
 let pre = v(xs2.xcore.xcmp.dp) - v(xs2.xcore.xcmp.dn)
@@ -137,6 +137,15 @@ let lsb = n2_gain * 0.5 / 64
 let residual_lsb = abs(n2_early - n2_settled) / lsb
 let preamp_residual_lsb = abs(pre_early - pre_settled) / abs(pre_settled / n2_settled) / lsb
 print target_bit n2_gain residual_lsb preamp_residual_lsb
+
+* margin from comparator 2's hold switches opening (their gate through half the supply) to stage 2's
+* own hold gate moving 2 mV as the stage resets, at the compare edge of sample 3
+meas tran hs_open when v(xs2.xcore.xcmp.hs)=$&half fall=1 td=$&fast
+meas tran g_held find v(xs2.xcore.xhold_s.gp) at=$&fast
+let g_shift = abs(v(xs2.xcore.xhold_s.gp) - g_held)
+meas tran g_move when g_shift=2m rise=1 td=$&fast
+let hold_margin_ns = 1e9 * (g_move - hs_open)
+print hold_margin_ns
 
 * for each tie sample, from the compare edge of comparator 1 (ca rising): its deadline (wa falling), the bit
 * left in dl1, the select of that bit turning on, the other select, dl1 after the select is on, the
@@ -318,5 +327,6 @@ let bad15 = 1 * ((on15 - wa15) lt 0) + 1 * (stray15 gt 0.1) + 1 * ((top15 - bott
 let bad17 = 1 * ((on17 - wa17) lt 0) + 1 * (stray17 gt 0.1) + 1 * ((top17 - bottom17) gt 0.1)
 let early_selects = 1 * (bad1 gt 0) + 1 * (bad3 gt 0) + 1 * (bad5 gt 0) + 1 * (bad7 gt 0) + 1 * (bad9 gt 0) + 1 * (bad11 gt 0) + 1 * (bad13 gt 0) + 1 * (bad15 gt 0) + 1 * (bad17 gt 0)
 print ties_decided missed_ones select_after_deadline_ns wrong_select_v bit_change_after_select_v closest_decision_ns early_selects
+rusage
 .endc
 

@@ -31,4 +31,5 @@ xbias ib 0 0 rppd w=1u l=200u b=0 m=1
 save v(xfront.xboot_p.top) v(xfront.xboot_p.bot) v(xfront.gtp) v(xfront.xboot_p.x) v(xfront.xboot_p.mid) v(xfront.xboot_n.top) v(xfront.xboot_n.bot) v(xfront.gtn) v(xfront.xboot_n.x) v(xfront.xboot_n.mid) v(xfront.xboot_s.top) v(xfront.xboot_s.bot) v(xfront.gsh) v(xfront.xboot_s.x) v(xfront.xboot_s.mid) v(inp) v(inn) v(pp) v(pn) v(vdda) v(trk) v(trkb) v(sht) v(shtb)
 tran 10p 30n 0 50p
 wrdata stress.txt v(xfront.xboot_p.top) v(xfront.xboot_p.bot) v(xfront.gtp) v(xfront.xboot_p.x) v(xfront.xboot_p.mid) v(xfront.xboot_n.top) v(xfront.xboot_n.bot) v(xfront.gtn) v(xfront.xboot_n.x) v(xfront.xboot_n.mid) v(xfront.xboot_s.top) v(xfront.xboot_s.bot) v(xfront.gsh) v(xfront.xboot_s.x) v(xfront.xboot_s.mid) v(inp) v(inn) v(pp) v(pn) v(vdda) v(trk) v(trkb) v(sht) v(shtb)
+rusage
 .endc

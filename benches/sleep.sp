@@ -17,4 +17,5 @@ meas tran idda avg i(vdda) from=8n to=48n
 meas tran iddd avg i(vddd) from=8n to=48n
 let current_ua = -(idda + iddd) * 1e6
 print current_ua
+rusage
 .endc

@@ -148,5 +148,6 @@ if abs(bottom - threshold_offset_lsb) > spread
 end
 let threshold_spread_lsb = spread
 print threshold_offset_lsb threshold_spread_lsb
+rusage
 .endc
 .end

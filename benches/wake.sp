@@ -18,4 +18,5 @@ vinn inn_src 0 {0.6 - vin / 2}
 save v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(ready)
 tran 20p 202n 0 50p
 wrdata wake.txt v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(ready)
+rusage
 .endc

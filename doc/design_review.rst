@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who had the specification and the plan
 and worked concrete cases by hand. Their findings R1 to R13 and the later cases S1 to S3 are listed below with
-the failing case, the fix that the design carries and the run or test that covers it. Figures come from
+the failing case, the fix that the design carries and the run or test that covers it. R14 to R23 come from
+the review of the first circuit on transistors, and S4 from the work on this revision. Figures come from
 the schematic netlists; the run that made each is named in the datasheet.
 
 .. list-table::
@@ -33,10 +34,12 @@ the schematic netlists; the run that made each is named in the datasheet.
      - Ramp chunks started with READY undefined, and a clean power-down start per chunk was thought to
        cost 46 cycles.
      - fails every ramp row
-     - DOUT runs freely. The whole converter has no operating point with PD low, so every conversion run
-       ramps the supplies with PD high and releases PD; the converter settles within 20 cycles (37 ns at tt
-       in the wake bench), which is the ramp's pre-roll.
-     - bench ``ramp``, row ``ramp_first_code``
+     - DOUT runs freely. Every conversion run starts awake: VDDA at full supply, PD low, the bias,
+       VCM, bootstrap and floating nodes set by .ic from the bias and vcm cells' own operating point found
+       in the same run, and VDDD ramped from 0 V. Three samples of pre-roll then precede the first
+       measured one.
+     - bench ``ramp``, row ``ramp_first_code``; bench ``tie`` (its settle samples must read their ideal
+       codes)
    * - R4
      - A PMOS preamplifier with resistive loads moved its output common mode from 0.3 V at -40 C to 0.6 V
        at 105 C, putting its pair in triode at ff 105 C.
@@ -72,7 +75,7 @@ the schematic netlists; the run that made each is named in the datasheet.
      - VCMH near 0.15 V, the compare edge leading the phase end, a phase budget of gap, slew, settling
        and preamplifier lag.
      - bench ``holdstage``, rows ``follower_headroom``, ``stage_settling``; bench ``clockgen``, rows
-       ``clock_compare_to_reset``, ``clock_delta``
+       ``clock_gap``, ``clock_transfer``
    * - R9
      - About 1,150 whole-converter periods at 10 to 20 s each would not fit CI, and a fault caught by the
        ramp would rerun it at every corner.
@@ -108,6 +111,89 @@ the schematic netlists; the run that made each is named in the datasheet.
      - fails bias_startup
      - Currents are distributed to a local mirror in each stage, no line above 1 pF.
      - bench ``bias``, row ``bias_startup``; planted fault ``bias_no_startup``; bench ``wake``
+   * - R14
+     - The comparator needed N until its deadline, so its stage could reset only after a gap of delay
+       cells (0.39 to 0.92 ns over the corners); at ss -40 C the transfer had 1.1 ns, and the ramp read INL
+       7.88 LSB with 45 missing codes.
+     - fails inl, missing_codes and conversion at ss
+     - Hold switches inside the comparator between N and the preamplifier gates, open from the compare
+       edge until the comparator's clock falls after its deadline; the reset gap is made by a
+       cross-coupled pair of nand gates, and every transfer gets 1.78 ns or more at ss.
+     - bench ``comparator_hold``, row ``hold_errors``; bench ``latestep``, row
+       ``hold_before_stage_reset``; bench ``clockgen``, rows ``clock_gap``, ``clock_hold_before_reset``,
+       ``clock_transfer``; bench ``ramp``, rows ``inl``, ``missing_codes``, ``conversion`` at every corner
+   * - R15
+     - While a stage reset, its clamp carried the current of the stage ahead settling on the next sample,
+       so a sample lost a fraction of the next one: 2.95 % behind the replica at stage 6 with an
+       alternating input, and a 123 MHz sine 5.2 % small.
+     - fails conversion_nyquist
+     - The longer transfer of R14, switches that join the two hold gates while the stage resets (a third
+       of the clamp resistance for the differential current), and shared drains in each follower and its
+       current source, which take about 60 fF off every follower output.
+     - bench ``chains_alternating``, row ``replica_gain_alternating``; bench ``dynamic``, row
+       ``conversion_nyquist``
+   * - R16
+     - The constant-gm reference holds gm, not current, so the lines carried 2.68 uA at ss -40 C against
+       5.09 uA at tt, and the followers slewed.
+     - fails replica_gain_ratio and the ramp at ss
+     - The reference resistor is silicided poly, whose rise with temperature offsets the mobility's fall;
+       the lines carry 0.87 of the tt current at ss -40 C. The weakest corner moves to ss 105 C
+       (0.69 of tt), which is outside the corners of CI and is recorded with the crossing runs.
+     - bench ``bias``, row ``bias_line_current``; bench ``holdstage``, row ``stage_settling``; bench
+       ``dynamic``, row ``power``
+   * - R17
+     - The comparator's 1.6 mV offset sigma is more than an LSB at the input of stage 6, so the converter
+       meets DNL only without mismatch.
+     - degrades the product
+     - None in this release; the comparator trim is later work. The stage's own thresholds are held apart
+       from the comparator's offset by a mismatch bench of stage 6.
+     - bench ``offset``, row ``offset_sigma``; bench ``stage_mismatch``, rows ``stage_threshold_mismatch``
+       and ``stage_threshold_offset``; the model's mismatch spread is not built
+   * - R18
+     - A whole CI run took 83 minutes on 8 cores, about 10.7 processor hours.
+     - blocks landing
+     - Every conversion chunk starts awake (R3) with three samples of pre-roll, the tie cases run through
+       the same runner, the sine record has 64 samples, and every bench's ``minutes`` follows its measured
+       cost.
+     - the cost table in the datasheet; CI time in the README
+   * - R19
+     - The bias started in 132 ns at ss and the VCM dividers took 221 to 278 ns to settle.
+     - fails bias_startup and the wake budget
+     - A self-timed boost of the line current after PD falls; VCM dividers of 20 uA with helper dividers
+       of the same ratio for a self-timed interval; VCM settling judged on the level averaged over a clock
+       period, since the reset edges dip it for a fraction of a nanosecond.
+     - bench ``bias``, rows ``bias_startup``, ``vcm_settle``, ``bias_power``; planted fault
+       ``bias_no_startup``; bench ``wake``
+   * - R20
+     - At ss -40 C the StrongARM took 0.75 ns and more for the 3 mV and smaller decisions of the chain,
+       so the deadline latches forced bits 1 and 6 to 0 and odd codes went missing.
+     - fails inl and missing_codes at ss
+     - A double-tail latch, whose regeneration stacks fewer devices, decides 0.5 mV in 0.46 ns at ss
+       -40 C; bit 6 has its own deadline near 1.4 ns.
+     - bench ``comparator_overdrive``, rows ``late_decisions``, ``late_decisions_bit6``; bench ``tie``,
+       row ``tie_codes`` at ss; bench ``ramp`` at ss
+   * - R21
+     - The late step settled through the next preamplifier to 1.2 to 1.4 LSB of residue at ss.
+     - fails inl at ss
+     - Each late select passes a nand and an x4 buffer, the deadline does not grow at ss 105 C, and the
+       late step reaches N 0.31 ns after the deadline at ss -40 C.
+     - bench ``clockgen``, rows ``clock_late_step``, ``clock_deadline``; bench ``latestep``, rows
+       ``late_step_residual``, ``late_step_preamp``, ``late_select_order``
+   * - R22
+     - With 1.75 ns the alternating input still needed 7.6 effective follower time constants, which more
+       current alone would have bought for 2.2 mW.
+     - fails replica_gain_alternating at ss
+     - Less load on each follower and stiffer clamps (R15) and the flatter bias (R16), with no follower
+       current added.
+     - bench ``chains_alternating`` at tt, ss and ff; bench ``holdstage``; bench ``dynamic``, row
+       ``power``
+   * - R23
+     - The held preamplifier gates freeze their kT/C noise (about 0.29 mV at N), beyond the cell's
+       budget of 0.1 mV.
+     - degrades the noise and the SNDR stretch
+     - The noise row carries the held gates: the cell's noise and the gates' sampled noise, each from
+       .noise with the hold switches closed, in root-sum-square against 310 uV.
+     - bench ``comparator_noise``, row ``comparator_noise``
    * - S1
      - A decision arriving as the deadline latch closes let the select of that bit turn on before the
        latch forced 0, so both plates of the pair joined N: code 15 for 31 or 32 at ss, 1.08 V.
@@ -133,3 +219,13 @@ the schematic netlists; the run that made each is named in the datasheet.
      - Not built yet. The ramp is to run at every corner with the extracted slice in place of a stage,
        in both chains so that their gains still match.
      - listed in signoff/pending as ``slice_extracted_ramp``
+   * - S4
+     - With the compare clocks of every stage held until the bit-6 deadline, a comparator that let go of
+       its held gates reconnected them to N while its own followers were returning to rest, and the kick
+       reached the next sample through CS: 1.5 % of the signal at stage 2 with an alternating input.
+     - fails replica_gain_alternating
+     - The compare clocks fall soon after their own deadline (CA and CB at about 0.93 ns), and stage 6
+       has a clock of its own (C6) for its later deadline, with a switch that joins its two nodes N while
+       it resets.
+     - bench ``clockgen``, rows ``clock_compare_after_deadline``, ``clock_compare_before_hold``; bench
+       ``chains_alternating``

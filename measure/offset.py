@@ -10,6 +10,7 @@ the chain.
 import argparse
 import os
 import re
+import resource
 import select
 import subprocess
 import sys
@@ -168,6 +169,8 @@ def main(arguments=None):
         sys.exit(f"offset search failed: {error}")
     print(f"offset_mv = {offset * 1e3:.5f}")
     print(f"resolution_uv = {(high - low) * 1e6:.3f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_seconds = {used.ru_utime + used.ru_stime:.1f}")
 
 
 if __name__ == "__main__":
