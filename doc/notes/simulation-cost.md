@@ -1,17 +1,28 @@
 # Cost of the whole-converter runs
 
-The first CI run of the converter did not finish within its two hours. signoff starts each bench run with OMP_NUM_THREADS=1 and runs up to one bench run per core, and the conversion runner took that variable as its own limit, so the four chunks of each ramp ran one after another: 372 cycles in a row at each corner, about 2.9 hours at ss. The sine record ran as one deck of 256 samples and 29 cycles of pre-roll and tail.
+Processor time, not wall time, is the budget of CI, because a later machine may have fewer cores. Every bench prints its own: each plain deck ends with ngspice's rusage, whose analysis time is the processor time of the run, and the runners of the whole converter (benches/convert.py) and of the offset search (measure/offset.py) print the processor seconds of their ngspice children as cpu_seconds. benches/cost.py gathers these from a signoff output folder into the table of the datasheet.
 
-The runner now starts every chunk at once, each a single-thread ngspice process in a folder of its own, and the sine record is split into chunks like the ramp. The sine record has 128 samples (63 input cycles, 123 MHz), which visits 128 distinct phases of the input. The tail after the last word is one cycle instead of five.
+## Whole-converter runs
 
-One thread of this machine (8 cores, 2.0 GHz Xeon) costs the following per simulated cycle of the whole converter, from 60 ns hand-written decks of the schematic that include the wake (gear integration, reltol 1e-3).
+The ramp, the sine record and the tie cases run through benches/convert.py. Each record is split into chunks, and every chunk is a single-thread ngspice process in a folder of its own, all started at once. Each chunk starts awake (see the note on the operating point): the bias and vcm cells' operating point is found first, in the same run, and set by .ic with the held nodes at their reset levels. Three samples of pre-roll then precede the first measured one, where the first converter needed twenty to wake up. A chunk of 64 ramp samples simulates 72 cycles, against 89 before, and the tie cases 18 cycles against 39. The sine record has 64 samples of 31 input cycles (121.1 MHz), which still visits 64 distinct phases of the input, in two chunks.
 
-| Corner | Seconds per cycle |
-|---|---|
-| tt, 1.2 V, 27 C | 17.7 |
-| ss, 1.08 V, -40 C | 27.9 |
-| ff, 1.32 V, 105 C | 18.8 |
+One thread of this machine (8 cores, 2.0 GHz Xeon) costs the following per simulated cycle of the whole converter on the schematic (gear integration, reltol 1e-3), in runs of this revision with other simulations beside them.
 
-Eight such runs side by side cost 1.01 to 1.05 times as much each, so the machine's cores are shared without loss. About 86 % of the time is spent evaluating the PSP devices; the converter has 1,572 transistors, of which 1,020 are in the kit's logic cells. Trapezoidal integration saved 16 to 20 % but is not used, because the kit's MOS models stop on small time steps more often with it.
+| Run | Corner | Seconds per cycle |
+|---|---|---|
+| tie bench, 18 cycles | tt | 17.2 |
+| tie bench, 18 cycles | ss | 28.6 |
 
-In a whole CI run in a clean clone, with every chunk of every corner running at once, the ramp bench measured 20.8 s per cycle at tt, 29.2 s at ss and 21.4 s at ff, and the run took 92 minutes, against the two hours that CI allows and the 30 minutes that it aims at. A later whole run of the same kind, after the hold clamps were widened and the chains_alternating bench added (21 December 2026), measured 18.2 s per cycle at tt, 26.0 s at ss and 18.4 s at ff and took 83 minutes: 4,835 s for the specification's simulations and 142 s for the planted faults. The long pole is the ramp at ss, whose chunks each take about 40 minutes of processor time. A start from an operating point with PD low would save most of the 20-cycle pre-roll of each chunk, but ngspice reaches that point only by its transient fallback, in 150 s at tt.
+About 86 % of the time is spent evaluating the PSP devices, and 1,040 of the converter's transistors are in the kit's logic cells.
+
+## Ramp source and step ceiling
+
+The ramp's input is linear in time. A PWL source with eight corners a cycle puts a breakpoint every 0.5 ns, and ngspice cuts its step at each. Three runs of the same chunk (samples 192 to 255 at tt, schematic, 72 cycles each, side by side on 21 December 2026) compared the source and the 50 ps step ceiling:
+
+| Source | Step ceiling | Processor seconds | Codes that differ from the first run |
+|---|---|---|---|
+| eight corners a cycle | 50 ps | 1003 | |
+| two end points | 50 ps | 952 | 5 of 64 |
+| two end points | 100 ps | 945 | 5 of 64 |
+
+The two-point source saves 5 %, but five codes at transitions (samples 192, 213, 229, 245 and 253) moved by one, which shows that the ramp's codes near a transition depend on the time steps at reltol 1e-3. Only a change that leaves every code of the chunk unchanged is taken, so the ramp keeps eight corners a cycle and the 50 ps ceiling.
