@@ -30,24 +30,24 @@ C {lab_pin.sym} 380 30 0 1 {name=l15 lab=PT}
 C {lab_pin.sym} 380 0 0 1 {name=l16 lab=VDDA}
 T {28 x 2/0.5 um: 140 uA tail,
 0.2 V above Vdsat at ss} 320 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 0 0 0 {name=M3 l=0.5u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 0 0 0 {name=M3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 640 -30 0 1 {name=l17 lab=VDDA}
 C {lab_pin.sym} 600 0 0 0 {name=l18 lab=IB}
 C {lab_pin.sym} 640 30 0 1 {name=l19 lab=NB}
 C {lab_pin.sym} 640 0 0 1 {name=l20 lab=VDDA}
-T {2 x 2/0.5 um:
-10 uA into M4} 580 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 0 0 0 {name=M4 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+T {2/0.5 um:
+5 uA into M4} 580 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 0 0 0 {name=M4 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 900 -30 0 1 {name=l21 lab=NB}
 C {lab_pin.sym} 860 0 0 0 {name=l22 lab=NB}
 C {lab_pin.sym} 900 30 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 900 0 0 1 {name=l24 lab=VSS}
-T {2/2 um diode: 10 uA,
-gate of the sinks} 840 45 0 0 0.2 0.2 {}
+T {1/2 um diode: 5 uA at the
+density of the sinks} 840 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 0 0 0 {name=M5 l=2u w=2.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.782p ad=0.782p ps=5.28u pd=5.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
