@@ -2,7 +2,7 @@
 
 * phase split
 xin ckb CK CK VDDD VSS sg13g2_nand2_2 $ x2, inputs tied: its slow fall mirrors the nand in the clock gate
-xp p ckb VDDD VSS sg13g2_inv_2 $ x2: one gate and one inverter
+xp p ckb VDDD VSS sg13g2_inv_2 $ x2: two gates and one inverter
 
 * reset pair
 * Light nands, cross-coupled so that a reset closes only three gate delays after the other has
@@ -82,8 +82,13 @@ xtr1 TRK tr0 VDDD VSS sg13g2_inv_2 $ x2: 20 ff of bootstrap gates
 xtr2 tr2 tr0 VDDD VSS sg13g2_inv_1 $ x1: drives one x2
 xtr3 TRKB tr2 VDDD VSS sg13g2_inv_2 $ x2: 20 ff of bootstrap gates
 xenb enb EN VDDD VSS sg13g2_inv_1 $ x1: two gate inputs, static while running
-xsh SHT RA TRK enb VDDD VSS sg13g2_nor3_2 $ x2: 20 ff, off as RA closes and so before TRK closes
-xshb SHTB RA TRK enb VDDD VSS sg13g2_or3_2 $ x2: 20 ff, own gate so SHTB trails SHT by one stage on both edges
+* The plate short passes stage 1's new sample on, so it closes with RB, one gap after the boundary at
+* which comparator 2 holds its input, and opens as RA closes, after stage 2 has sampled; sw is low from
+* RB closing until RA closes, p marking the odd gap in which both resets are open.
+xsw0 sw0 RA p VDDD VSS sg13g2_nor2_1 $ x1: one gate, light on p
+xsw sw RB sw0 VDDD VSS sg13g2_nor2_1 $ x1: two gates
+xsh SHT RA sw TRK enb VDDD VSS sg13g2_nor4_2 $ x2: 20 ff; RA itself opens it one gate after RA closes, before TRK
+xshb SHTB RA sw TRK enb VDDD VSS sg13g2_or4_2 $ x2: 20 ff, own gate so SHTB trails SHT by one stage on both edges
 
 * output register clock, rising with RA's falling edge
 xco0 co0 p VDDD VSS sg13g2_inv_1 $ x1: drives one x4
