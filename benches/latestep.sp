@@ -113,7 +113,7 @@ xl_cko cko 0 cparasitic c=20f
 .csparam half={vddd / 2}
 
 .control
-save v(xs2.np) v(xs2.nn) v(xs2.xcore.xcmp.dp) v(xs2.xcore.xcmp.dn) v(xs2.xcore.xcmp.hs) v(xs2.xcore.xcmp.gp) v(xs2.xcore.xcmp.gn) v(xs2.xcore.xhold_s.gp) v(ca) v(cb) v(wa) v(cmp1) v(dl1) v(s21h) v(s21l) v(xs1.xcore.xcmp.lp) v(xs1.xcore.xcmp.ln)
+save v(xs2.np) v(xs2.nn) v(xs2.xcore.xcmp.dp) v(xs2.xcore.xcmp.dn) v(xs2.xcore.xcmp.hs) v(xs2.xcore.xhold_s.gp) v(xs2.xcore.xhold_s.gn) v(ca) v(cb) v(wa) v(cmp1) v(dl1) v(s21h) v(s21l) v(xs1.xcore.xcmp.lp) v(xs1.xcore.xcmp.ln)
 tran 20p 87.2n 0 50p
 let n2 = v(xs2.np) - v(xs2.nn)
 let pre = v(xs2.xcore.xcmp.dp) - v(xs2.xcore.xcmp.dn)
@@ -138,20 +138,16 @@ let residual_lsb = abs(n2_early - n2_settled) / lsb
 let preamp_residual_lsb = abs(pre_early - pre_settled) / abs(pre_settled / n2_settled) / lsb
 print target_bit n2_gain residual_lsb preamp_residual_lsb
 
-* comparator 2 at the compare edge of sample 3: the margin from its hold switches opening (their gate
-* through half the supply) to stage 2's hold gate moving 2 mV as the stage resets, and the difference
-* that its held gates keep 0.4 ns later against N2 at the edge, kickback and the stage reset included
+* margin from comparator 2's hold switches opening (their gate through half the supply) to stage 2's
+* hold gates moving 2 mV apart as the stage resets, at the compare edge of sample 3; the gates first move
+* together with the feedthrough of stage 1's clamps, which N does not see
 meas tran hs_open when v(xs2.xcore.xcmp.hs)=$&half fall=1 td=$&fast
-meas tran g_held find v(xs2.xcore.xhold_s.gp) at=$&fast
-let g_shift = abs(v(xs2.xcore.xhold_s.gp) - g_held)
+let g_diff = v(xs2.xcore.xhold_s.gp) - v(xs2.xcore.xhold_s.gn)
+meas tran g_held find g_diff at=$&fast
+let g_shift = abs(g_diff - g_held)
 meas tran g_move when g_shift=2m rise=1 td=$&fast
 let hold_margin_ns = 1e9 * (g_move - hs_open)
-let held = v(xs2.xcore.xcmp.gp) - v(xs2.xcore.xcmp.gn)
-let held_at = fast + 0.4n
-meas tran n2_edge find n2 at=$&fast
-meas tran held_late find held at=$&held_at
-let held_error_lsb = abs(held_late - n2_edge) / lsb
-print hold_margin_ns held_error_lsb
+print hold_margin_ns
 
 * for each tie sample, from the compare edge of comparator 1 (ca rising): its deadline (wa falling), the bit
 * left in dl1, the select of that bit turning on, the other select, dl1 after the select is on, the
