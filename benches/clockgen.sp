@@ -102,7 +102,7 @@ xwcko cko 0 cparasitic c=20f
 
 .control
 set num_threads=1
-save ra rb rna rnb ca cb c6 wa wb w6 la lb trk sht np nn clk
+save ra rb rna rnb ca cb c6 wa wb w6 la lb trk sht np nn clk vddd i(vdd)
 tran 5p 25n
 
 * even boundary after CLK rises at 18 ns: RA opens, CB fires, RB closes
@@ -163,6 +163,12 @@ print insertion_ns
 print gap_ns gap_long_ns compare_lead_ns compare_to_reset_ns deadline_ns deadline_last_ns transfer_ns
 print late_after_deadline_ns late_step_ns compare_after_deadline_ns compare_before_hold_ns node_reset_lead_ns
 print track_after_reset_ns short_gap_ns phase_skew_ns
+
+* mean supply power over three whole periods
+let supply = -v(vddd) * i(vdd)
+meas tran supply_w avg supply from=12n to=24n
+let power_mw = supply_w * 1e3
+print power_mw
 rusage
 .endc
 .end
