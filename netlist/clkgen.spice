@@ -43,10 +43,12 @@ xda3 da3 da2 da2 VDDD VSS sg13g2_nand2_1 $ as xdb3
 xda6 da6 da3 da3 VDDD VSS sg13g2_nor2_2 $ as xdb6
 xda4 da4 da6 VDDD VSS sg13g2_inv_1 $ as xdb4
 xda5 da5 da4 VDDD VSS sg13g2_inv_2 $ x2: 13 um of window, compare and enable gates
-xd61 d61 db5 db5 db5 db5 VDDD VSS sg13g2_nand4_1 $ four series nmos: bit 6 closes about 0.55 ns after bits 2 and 4
+xd61 d61 db5 db5 db5 db5 VDDD VSS sg13g2_nand4_1 $ four series nmos: bit 6 closes 0.40 ns (tt) to 0.64 ns (ss) after bits 2 and 4
 xd62 d62 d61 d61 VDDD VSS sg13g2_nor2_1 $ two series pmos
 xd63 d63 d62 VDDD VSS sg13g2_inv_1 $ x1: light load on the stack
-xd64 d64 d63 VDDD VSS sg13g2_inv_1 $ x1: two gates
+xd65 d65 d63 VDDD VSS sg13g2_inv_1 $ x1 pair: 0.05 ns at tt, so a bit-6 decision after the bit-4 deadline still meets its latch's setup
+xd66 d66 d65 VDDD VSS sg13g2_inv_1
+xd64 d64 d66 VDDD VSS sg13g2_inv_1 $ x1: two gates
 
 * compare clocks
 * Each rises one stage after the reset that opens and falls soon after the deadline of its comparators,
