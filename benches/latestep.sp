@@ -114,6 +114,10 @@ xl_cko cko 0 cparasitic c=20f
 
 .control
 save v(xs2.np) v(xs2.nn) v(xs2.xcore.xcmp.dp) v(xs2.xcore.xcmp.dn) v(xs2.xcore.xcmp.hs) v(xs2.xcore.xhold_s.gp) v(xs2.xcore.xhold_s.gn) v(ca) v(cb) v(wa) v(cmp1) v(dl1) v(s21h) v(s21l) v(xs1.xcore.xcmp.lp) v(xs1.xcore.xcmp.ln)
+* The operating point has no DC solution that Newton iteration, gmin or source stepping finds, and
+* the transient fallback that a tran starts runs only 100 of its steps (2 ns), too short for the bias
+* and VCM cells: a transient of 2 us with the supplies ramped over 10 ns finds it instead
+optran 0 0 0 1n 2u 10n
 tran 20p 87.2n 0 50p
 let n2 = v(xs2.np) - v(xs2.nn)
 let pre = v(xs2.xcore.xcmp.dp) - v(xs2.xcore.xcmp.dn)

@@ -169,14 +169,16 @@ the schematic netlists; the run that made each is named in the datasheet.
        so the deadline latches forced bits 1 and 6 to 0 and odd codes went missing.
      - fails inl and missing_codes at ss
      - A double-tail latch, whose regeneration stacks fewer devices, decides 0.5 mV in 0.46 ns at ss
-       -40 C; bit 6 has its own deadline near 1.4 ns.
+       -40 C; bit 6 has its own deadline, 1.47 ns after C6 at ss -40 C.
      - bench ``comparator_overdrive``, rows ``late_decisions``, ``late_decisions_bit6``; bench ``tie``,
        row ``tie_codes`` at ss; bench ``ramp`` at ss
    * - R21
      - The late step settled through the next preamplifier to 1.2 to 1.4 LSB of residue at ss.
      - fails inl at ss
      - Each late select passes a nand and an x4 buffer, the deadline does not grow at ss 105 C, and the
-       late step reaches N 0.31 ns after the deadline at ss -40 C.
+       late step reaches N 0.30 ns after the deadline at ss -40 C. N of stage 2 settles to 0.11 LSB at
+       every corner, but the preamplifier behind the new comparator's hold switches is left 0.60 to 0.68
+       LSB short at ss; that row and the select-order row are listed in signoff/pending.
      - bench ``clockgen``, rows ``clock_late_step``, ``clock_deadline``; bench ``latestep``, rows
        ``late_step_residual``, ``late_step_preamp``, ``late_select_order``
    * - R22

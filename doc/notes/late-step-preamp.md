@@ -25,9 +25,9 @@ The row still misses at ss. Three changes have moved it, each followed by the la
 | Change | ss -40 C (LSB) | ss 105 C (LSB) |
 |---|---|---|
 | the first cut, as in the table above | 1.23 | 1.43 |
-| late selects through nand2_2 enables and x4 buffers (design note on the late step through stacked gates), with the double-tail comparator that holds its own input | 0.65 | 3.0 |
-| the clock generator's drivers sized to their fanout, RB taken from CK, and the plate short closed with RB | 0.595 | 0.676 |
+| late selects through nand2_2 enables and x4 buffers (design note 'Late step slow through stacked gates at ss'), with the double-tail comparator that holds its own input | 0.65 | 3.0 |
+| the clock generator's drivers sized to their fanout, RB taken from CK, and the plate short closed with RB | 0.596 | 0.685 |
 
-The run of the last line is `signoff sim signoff/adc.toml latestep` of 21 December 2026; ff stays within at 0.040 (-40 C) and 0.084 LSB (105 C), and N of stage 2 itself is within 0.11 LSB at all four corners.
+The run of the last line is `signoff sim signoff/adc.toml latestep` of 21 December 2026 with the deck's transient operating point (design note 'Late-step testbench without an operating point at ff -40 C'); ff stays within at 0.041 (-40 C) and 0.081 LSB (105 C), and N of stage 2 itself is within 0.11 LSB at all four corners.
 
 The double-tail comparator holds its gates behind 2 um switches and loads each preamplifier output with a 19 fF cancellation capacitor, which slowed its preamplifier to about 0.22 ns at tt and left the bias lines at ss 105 C carrying 0.69 of their tt current; that is why the middle line got worse at 105 C. The clock change gave the step back about 0.1 ns. What is left needs about 4.2 time constants between the step and the compare edge where there are about 2.5: either a preamplifier about 1.7 times faster at the same gain, which the power row (6.856 mW against 7 mW at tt, dynamic run of 21 December 2026) leaves no current for, or a lower gain, which the offset row (1.832 mV against 2 mV) does not allow. The row stays pending with its best figure.
