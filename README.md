@@ -21,27 +21,28 @@ switches, capacitors and followers as the sample and shares its gain.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| DNL, 256-sample ramp, tt | 0.50 LSB | 0.5 LSB | ramp, tt |
-| INL, tt / ss / ff | 0.25 / 7.88 / 0.25 LSB | 1 LSB | ramp, each corner |
-| missing codes, tt / ss / ff | 0 / 45 / 0 | 0 | ramp, each corner |
-| code error, 123 MHz sine, tt | 2 LSB | 1 LSB | dynamic, tt |
-| aperture delay, tt | 0.47 ns | 0 to 0.5 ns | dynamic, tt |
-| power at 250 MS/s, tt | 6.57 mW | 7 mW | dynamic, tt |
-| comparator decision at 5 mV, ss, -40 C | 0.71 ns | 1 ns | comparator, ss |
-| comparator offset sigma, 30 samples, tt | 1.58 mV | 2 mV | offset, tt |
-| PD release to settled code, tt / ss / ff | 37 / 69 / 25 ns | 200 ns | wake, each corner |
-| power-down current, tt | 5.83 uA | 2 uA (stretch) | sleep, tt |
+| DNL, 256-sample ramp, tt | 0.25 LSB | 0.5 LSB | run S, ramp, tt |
+| INL, tt / ss / ff | 0.25 / 0.44 / 0.25 LSB | 1 LSB | run S, ramp, each corner |
+| missing codes, tt / ss / ff | 0 / 0 / 0 | 0 | run S, ramp, each corner |
+| code error, 121 MHz sine, tt | 1 LSB | 1 LSB | run S, dynamic, tt |
+| aperture delay, tt | 0.465 ns | 0 to 0.5 ns | run S, dynamic, tt |
+| power at 250 MS/s, tt | 6.86 mW | 7 mW | run S, dynamic, tt |
+| comparator decision at 5 mV, ss, -40 C / 105 C | 0.363 / 0.407 ns | 1 ns | run S, comparator |
+| comparator offset sigma, 30 samples, tt | 1.83 mV | 2 mV | run S, offset |
+| PD release to settled code, tt / ss / ff | 41 / 41 / 33 ns | 200 ns | run S, wake |
+| power-down current, tt | 2.58 uA | 2 uA (stretch) | run S, sleep |
 
 Every figure is from the schematic (xschem netlists of the leaf cells with junction areas and estimated wire
 loads, SPICE above them) simulated in ngspice 45 with the kit's PSP models; nothing is drawn or extracted
-yet. The figures come from the run `signoff run signoff/adc.toml` of 21 December 2026, in CI on a clean
-clone, of the circuits and benches in this revision. The slow corner does not convert yet and the sine record comes out 5.2 % small. doc/datasheet.md has the full set, and signoff/pending, which CI prints, lists the rows not met
-and the parts not built yet.
+yet. Run S is the whole sign-off, `signoff run signoff/adc.toml`, of 21 December 2026 on 8 cores, on the
+circuits and benches of this revision. doc/datasheet.md has the full set, and signoff/pending, which CI
+prints, lists the rows not met (comparator noise, the late step through the preamplifier at ss, the
+order of the late selects on ties) and the parts not built yet.
 
-A whole CI run (`.ci/run` in a clean clone, 8 cores, nothing else running) took 83 minutes: 4,835 s for
-the specification's simulations and 142 s for the planted faults. CI aims at 30 minutes, which this misses.
-The processor time per converted sample of the ramp was 25 s at tt and ff and 36 s at ss, with every
-chunk of every corner running at once.
+In run S the specification's simulations took 3,388 s of wall time on 8 cores and 33,732 s of processor
+time, and the two planted faults 81 s, so a whole CI run takes about an hour there, against an aim of 45
+minutes. The ramp and the wake-up runs are 71 % of the processor time. One converted sample of the ramp
+costs 21 to 26 s of processor time, pre-roll included; the datasheet's cost table has every bench.
 
 ## Sign-off
 
@@ -51,15 +52,17 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed
 
 ## Use
 
-Set-up, in a clone on a machine with ngspice, xschem, signoff and the IHP SG13G2 kit under $PDK_ROOT:
+On a machine with ngspice, xschem, signoff and the IHP SG13G2 kit under $PDK_ROOT, two commands do
+everything; each sets up what it needs (the Python environment in build/venv and the xschem netlists in
+build/xschem) on a fresh clone.
 
-    make setup        # Python environment in build/venv (numpy, pytest, matplotlib)
-    make netlists     # xschem netlists of the leaf cells into build/xschem
-
-The main job, the 256-sample ramp at the typical corner with its DNL and INL plot (doc/linearity_tt.png):
+The main job, the 256-sample ramp at the typical corner with its DNL and INL plot, written to
+build/linearity_tt.png (four chunks of about 1,360 s of processor time each in run S, so about 23 minutes
+with four free cores):
 
     make ramp
 
+It succeeds whatever rows of the ramp bench are still open, as long as the ramp's codes were written.
 The tests (pytest of the measurements, then the whole sign-off, then the open items):
 
     make check

@@ -2,7 +2,12 @@
 
 sap_adc is a 6-bit, 250 MS/s successive-approximation pipelined converter in IHP SG13G2, built on the 1.2 V MOS devices for the eye monitor of a PAM4 receiver. Six track-and-hold stages pass each sample down an analog shift register, one stage per clock phase. Every stage owns one comparator and one capacitor DAC, and the DAC of stage k is set by the k - 1 bits already decided. A replica chain of the same cells, clocked alike and fed the reference, drives every DAC, so each threshold has the same gain as the sample it is compared with.
 
-Every figure below comes from the schematic: xschem netlists of the leaf cells with junction areas and estimated wire loads, and SPICE above them, simulated in ngspice 45 with the kit's PSP models. Nothing is drawn or extracted yet. The figures are from the run `signoff run signoff/adc.toml` of 21 December 2026, in CI on a clean clone, of the circuits and benches that this datasheet describes; the bench and corner of each figure are named.
+Every figure below comes from the schematic: xschem netlists of the leaf cells with junction areas and estimated wire loads, and SPICE above them, simulated in ngspice 45 with the kit's PSP models. Nothing is drawn or extracted yet. Two runs made the figures:
+
+- run S, the whole sign-off `signoff run signoff/adc.toml` of 21 December 2026 on 8 cores, on the circuits and benches of this revision;
+- run L, `signoff sim signoff/adc.toml latestep` of the same day, after the late-step testbench was given its own transient operating point (run S had no value at ff -40 C there; see the design note "Late-step testbench without an operating point at ff -40 C").
+
+The bench and corner of each figure are named. Rows not met are listed in signoff/pending, which CI prints.
 
 ## Ports
 
@@ -24,67 +29,139 @@ Every figure below comes from the schematic: xschem netlists of the leaf cells w
 | ss | slow | 1.08 V | -40 C | worst case |
 | ff | fast | 1.32 V | 105 C | best case |
 
-Rows marked with a temperature sweep also run the named corner at -40 C and 105 C.
+Rows with a temperature list also run their corner at -40 C and 105 C; the clock rows run every corner at -40, 27 and 105 C.
 
-## Conversion
+## Conversion (run S)
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
-| DNL, 256-sample ramp | 0.50 LSB | | | 0.5 LSB at tt | ramp |
-| INL, endpoint fit | 0.25 LSB | 7.88 LSB | 0.25 LSB | 1 LSB | ramp |
-| missing codes | 0 | 45 | 0 | 0 | ramp |
-| largest code error on the ramp | 1 LSB | 10 LSB | 1 LSB | 1 LSB | ramp |
-| largest code error, 123 MHz sine | 2 LSB | | | 1 LSB at tt | dynamic |
-| aperture delay, fitted to the sine | 0.47 ns | | | 0 to 0.5 ns | dynamic |
-| power, converting the sine | 6.57 mW | | | 7 mW at tt | dynamic |
+| DNL, 256-sample ramp | 0.25 LSB | 0.49 LSB | 0.25 LSB | 0.5 LSB at tt | ramp |
+| INL, endpoint fit | 0.25 LSB | 0.44 LSB | 0.25 LSB | 1 LSB | ramp |
+| missing codes | 0 | 0 | 0 | 0 | ramp |
+| largest code error on the ramp | 1 LSB | 1 LSB | 1 LSB | 1 LSB | ramp |
+| first measured code of each chunk | 0 LSB | 1 LSB | 0 LSB | 1 LSB | ramp |
+| largest code error, 121.1 MHz sine, 64 samples | 1 LSB | | | 1 LSB at tt | dynamic |
+| aperture delay, fitted to the sine | 0.465 ns | | | 0 to 0.5 ns | dynamic |
+| power, converting the sine | 6.86 mW | | | 7 mW at tt | dynamic |
+| tie cases breaking the tie rule | 0 | 0 | | 0 | tie |
 
-The ramp has 256 samples at half steps, (n + 1/2) FS/256, in four chunks of 64 with 20 samples of pre-roll. Codes are read half a period after each rising CLK edge, four cycles after their sample. The DNL and INL of the typical ramp are plotted in linearity_tt.png. The slow corner does not convert yet: its followers settle 3.0 % short and the bias starts in 132 ns, so the first codes of every chunk are wrong and the thresholds move by several LSB. The sine record comes out 5.2 % small, because each hold clamp lets a fraction of the next sample into its follower gate, which the design note on the amplitude loss near Nyquist describes.
+The ramp has 256 samples at half steps, (n + 1/2) FS/256, in four chunks of 64, each starting awake with three samples of pre-roll. Four samples fall in each code, so DNL and INL are resolved to 0.25 LSB. Codes are read half a period after each rising CLK edge, four cycles after their sample. The sine record has 64 samples of 31 input cycles (121.1 MHz) in two chunks. The plot below is drawn by benches/plot_linearity.py from the typical ramp codes of run S (a generated file).
 
 ![DNL and INL of the 256-sample ramp at tt](linearity_tt.png)
 
-## Comparator
+## Comparator (run S)
 
 | Figure | Value | Limit | Bench |
 |---|---|---|---|
-| decision at 5 mV overdrive, ss, -40 C and 105 C | 0.71 ns, 0.68 ns | 1 ns | comparator |
-| offset, sigma of 30 mismatch samples, tt | 1.58 mV | 2 mV | offset |
-| input-referred noise, tt, estimate from .noise | 230 uV | 100 uV | comparator_noise |
-| preamplifier output common mode, ss and ff, both temperatures and supplies | 0.245 to 0.311 V | 0.15 to 0.35 V | comparator_op |
+| decision at 5 mV overdrive, ss -40 C and 105 C, both signs | 0.345 to 0.363 ns, 0.396 to 0.407 ns | 1 ns | comparator |
+| decisions after the deadline for 0.5 LSB of stage 2 to 5, ss -40 C and 105 C | 0 | 0 | comparator_overdrive |
+| the same for stage 6 against the bit-6 deadline | 0 | 0 | comparator_overdrive |
+| wrong decisions, 0.1 LSB at stage 6 with its stage resetting one gap after the compare edge, ss and ff at both temperatures | 0 | 0 | comparator_hold |
+| offset, sigma of 30 mismatch samples, tt | 1.83 mV | 2 mV | offset |
+| input-referred noise with the held gates' kT/C, tt, estimate from .noise | 384 uV | 310 uV (not met) | comparator_noise |
+| preamplifier output common mode, ss and ff, both temperatures and supplies | 0.244 to 0.308 V | 0.15 to 0.35 V | comparator_op |
 
-Offset is specified at the comparator's node N. Referred to the converter input, the stage-6 comparator's offset is about 1.3 LSB sigma, so the converter needs the offset trim that is planned.
+Decision time against overdrive in the chain bench (comparator_overdrive), compare edge to the output crossing half the supply, positive and negative sides within 0.014 ns:
 
-## Track, hold and chains
+| Overdrive at N | 2 mV | 1 mV | 0.5 mV | 0.3 mV | 0.1 mV |
+|---|---|---|---|---|---|
+| ss -40 C | 0.400 ns | 0.415 ns | 0.460 ns | 0.497 ns | 0.591 ns |
+| ss 105 C | 0.457 ns | 0.485 ns | 0.543 ns | 0.594 ns | 0.719 ns |
+
+Offset is specified at the comparator's node N. Referred to the converter input, the stage-6 comparator's offset is about 1.3 LSB sigma, so the converter needs the offset trim that is planned (comparator_trim in signoff/pending).
+
+## Track, hold and chains (run S)
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
-| stage gain | 0.807 | 0.822 | 0.791 | 0.78 or more | holdstage |
-| settling short of final at the compare edge | 0.36 % | 3.03 % | 0.03 % | 1 % | holdstage |
-| follower headroom | 426 mV | 285 mV | 582 mV | 200 mV or more | holdstage |
-| signal to replica gain difference, stages 2 to 6 | 0.21 % | 1.82 % | 0.03 % | 0.3 % | chains |
-| the same, input changing sign every sample | 2.95 % | 18.4 % | 0.53 % | 0.3 % | chains_alternating |
-| largest voltage across a sampler or bootstrap device, ff, -40 C | 1.59 V | | | 1.65 V | sampler |
+| stage gain | 0.802 | 0.810 | 0.788 | 0.78 or more | holdstage |
+| settling short of final at the compare edge | 0.032 % | 0.131 % | 0.055 % | 1 % | holdstage |
+| follower headroom | 438 mV | 268 mV | 625 mV | 200 mV or more | holdstage |
+| signal to replica gain difference, stages 2 to 6 | 0.019 % | 0.145 % | 0.028 % | 0.3 % | chains |
+| the same, input changing sign every sample | 0.122 % | 0.179 % | 0.101 % | 0.3 % | chains_alternating |
+| late bit's weight error at N of stage 3 | 0.0007 LSB | 0.0088 LSB | 0.0030 LSB | 0.1 LSB | latebit |
+| largest voltage across a sampler or bootstrap device, ff -40 C and 105 C | | | 1.60 V, 1.54 V | 1.65 V | sampler |
+| threshold spread of stage 6 from its followers and DAC, 20 mismatch samples | 0.147 LSB | | | 0.25 LSB | stage_mismatch |
+| the same with the comparator's offset, referred to the input | 0.37 LSB | | | 1 LSB | stage_mismatch |
 
-## Bias, references and wake-up
+Late step of stage 2 (run L), ss and ff at -40 C and 105 C:
+
+| Figure | ss -40 C | ss 105 C | ff -40 C | ff 105 C | Limit |
+|---|---|---|---|---|---|
+| N of stage 2 at its compare edge against settled | 0.073 LSB | 0.087 LSB | 0.110 LSB | 0.102 LSB | 0.25 LSB |
+| preamplifier of comparator 2, referred to N | 0.596 LSB | 0.685 LSB | 0.041 LSB | 0.081 LSB | 0.25 LSB (not met at ss) |
+| hold switches open before stage 2's hold gates move | 0.029 ns | 2.29 ns | 0.020 ns | 0.021 ns | 0 or more |
+| tie samples with a select out of order | 2 | 2 | 1 | 2 | 0 (not met) |
+
+## Bias, references and wake-up (run S)
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
-| bias start-up from PD release | 78 ns | 132 ns | 58 ns | 100 ns | bias |
-| largest opened constant-gm loop gain | 0.51 | 0.53 | 0.50 | 0.8 | bias |
-| mean bias line current | 5.09 uA | 2.68 uA | 8.09 uA | 2.5 to 10 uA | bias |
-| VCMH | 0.174 V | 0.157 V | 0.192 V | 0.146 to 0.2 V | bias |
-| VCMC | 0.205 V | 0.185 V | 0.226 V | 0.17 to 0.23 V | bias |
-| both VCM levels within 1 % after PD release | 278 ns | 221 ns | 278 ns | 140 ns | bias |
-| bias and VCM power, awake | 325 uW | | | 200 uW at tt | bias |
-| PD release to a settled code, DC input at a code centre | 37 ns | 69 ns | 25 ns | 200 ns | wake |
-| supply current in power-down, clock running | 5.83 uA | | | 2 uA at tt (stretch) | sleep |
+| bias start-up from PD release | 68.8 ns | 71.0 ns | 72.4 ns | 100 ns | bias |
+| largest opened constant-gm loop gain | 0.488 | 0.500 | 0.483 | 0.8 | bias |
+| mean bias line current | 5.09 uA | 4.43 uA | 5.84 uA | 2.5 to 10 uA | bias |
+| VCMH | 0.174 V | 0.156 V | 0.191 V | 0.146 to 0.2 V | bias |
+| VCMC | 0.199 V | 0.179 V | 0.219 V | 0.17 to 0.23 V | bias |
+| both VCM levels within 1 % after PD release | 53.9 ns | 71.9 ns | 48.6 ns | 140 ns | bias |
+| VCMH and VCMC ripple while converting | 2.60, 0.50 mV | 1.85, 0.36 mV | 3.57, 0.69 mV | bias rows | bias |
+| bias and VCM power, awake | 174 uW | | | 200 uW at tt | bias |
+| bias leakage in power-down | 15.4 nA | | | 200 nA at tt | bias |
+| PD release to a settled code, DC input at a code centre | 41 ns | 41 ns | 33 ns | 200 ns | wake |
+| supply current in power-down, clock running | 2.58 uA | | | 2 uA at tt (stretch, not met) | sleep |
 
-## Clocks
+## Clocks and bit logic (run S)
 
-The clock generator's intervals are checked at each corner and at -40, 27 and 105 C (bench clockgen). The reset non-overlap is 0.39 to 0.92 ns against a budget of 0.6 ns, which the slow corner and tt at 105 C exceed. The compare edge leads the reset closing by 0.35 ns or more, and every late-bit select is enabled at least 0.058 ns after its deadline latch closes.
+The clock generator's intervals are checked at each corner at -40, 27 and 105 C (bench clockgen); the worst of the nine runs of each is given.
 
-## Simulation cost
+| Interval | Worst | Where | Limit |
+|---|---|---|---|
+| reset non-overlap (gap) | 0.218 ns | ss -40 C | 0.3 ns at most |
+| reset opening to its compare edge | 0.023 ns | ff -40 C | 0 or more |
+| compare edge to the same stages' resets closing | 0.053 ns | ff -40 C | 0.05 ns or more |
+| compare edge to the deadline of bits 1 to 5 | 0.824 ns | ss -40 C | 0.85 ns at most |
+| compare edge to the bit-6 deadline | 1.467 ns | ss -40 C | 1.5 ns at most |
+| transfer time, reset high | 1.774 ns | ss -40 C | 1.75 ns or more |
+| deadline to the late-select enable | 0.025 ns | ff -40 C | 0 or more |
+| deadline to 90 % of the late step on N of stage 2 | 0.304 ns | ss -40 C | 0.33 ns at most |
+| compare clock falling to its stages holding again | 0.353 ns | ss -40 C | 0.15 ns or more |
+| odd hold phase less half a period | -0.016 ns | ff 105 C | within 0.05 ns |
 
-One converted cycle of the whole converter costs 17.7 s of one thread at tt, 27.9 s at ss and 18.8 s at ff when it runs alone (60 ns runs, see the design note on simulation cost), and 5 to 18 % more while every chunk of every corner runs at once. A whole CI run in a clean clone took 83 minutes on 8 cores, 4,835 s of it for the specification's simulations and 142 s for the planted faults. The ramp cost 25 s of processor time per converted sample at tt and ff and 36 s at ss, pre-roll included. CI aims at 30 minutes, which this misses.
+The bit logic (bench bitlogic: a seeded comparator pattern with late decisions on both deadlines) gave no wrong select or output bit at tt, ss or ff.
+
+## Crossings
+
+Each block's shortest bench also ran once outside CI at ss 105 C, ff -40 C, ff 1.08 V 105 C and with the passives crossed against the transistors; the design note "Crossings of the corners" has the runs and their commands. Two rows miss there and are listed in signoff/pending: stage_gain is 0.774 at ss with best-case passives, and the bias leakage in power-down reaches 2.1 to 2.5 uA at ff 105 C.
+
+## Simulation cost (run S)
+
+Processor seconds of every bench, summed over its runs at each corner, as printed by `python3 benches/cost.py build/signoff/adc` after run S. Each plain deck reports ngspice's analysis time; the runners of the whole converter and of the offset search report the processor time of their ngspice children. The last column is the bench's time-out in signoff/adc.toml, about three times its longest run's wall time in run S.
+
+| Bench | Runs | tt (s) | ss (s) | ff (s) | All (s) | minutes |
+|---|---|---|---|---|---|---|
+| ramp | 3 | 5428 | 6624 | 5146 | 17198 | 120 |
+| wake | 3 | 2002 | 2728 | 2005 | 6735 | 120 |
+| latebit | 3 | 604 | 574 | 532 | 1710 | 30 |
+| dynamic | 1 | 1478 | | | 1478 | 90 |
+| latestep | 4 | | 809 | 346 | 1155 | 30 |
+| bitlogic | 3 | 328 | 456 | 347 | 1131 | 15 |
+| chains | 3 | 309 | 305 | 303 | 917 | 20 |
+| bias | 3 | 262 | 321 | 300 | 883 | 20 |
+| chains_alternating | 3 | 299 | 273 | 255 | 827 | 20 |
+| tie | 2 | 234 | 348 | | 582 | 25 |
+| clockgen | 9 | 120 | 109 | 87 | 316 | 5 |
+| stage_mismatch | 20 | 240 | | | 240 | 2 |
+| offset | 30 | 215 | | | 215 | 3 |
+| holdstage | 3 | 54 | 58 | 46 | 157 | 5 |
+| sleep | 1 | 122 | | | 122 | 10 |
+| comparator_hold | 4 | | 16 | 18 | 34 | 3 |
+| comparator_overdrive | 2 | | 17 | | 17 | 2 |
+| comparator | 2 | | 6 | | 6 | 2 |
+| comparator_op | 8 | | 2 | 2 | 4 | 1 |
+| sampler | 2 | | | 4 | 4 | 2 |
+| comparator_noise | 1 | | | | 0 | 1 |
+| all | | | | | 33732 | |
+
+latestep's ff -40 C run gave no value in run S (it stopped in its operating point); run L's four runs, alone on the machine, cost 796 s. Processor time grows with the load: the two ss runs of latestep cost 809 s in run S, where every core was busy, and 388 s in run L. The whole specification took 3,388 s of wall time on 8 cores in run S and the two planted faults 81 s, so a whole run of CI is about 59 minutes there, against an aim of 45: the ramp (17,198 s) and the wake-up runs (6,735 s, 50 cycles from a cold start at about 45 s a cycle) are 71 % of the processor time, and the slow corner's ramp chunks, about 1,650 s each, set the wall time. One converted sample of the ramp costs 21.2 s of processor time at tt, 25.9 s at ss and 20.1 s at ff, pre-roll included, and the sine record 23.1 s at tt.
 
 ## Open items
 

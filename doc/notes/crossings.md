@@ -16,3 +16,20 @@ CI runs every row at tt, at ss (1.08 V, -40 C, worst-case passives) and at ff (1
 | bias, bias_power | 114 uW | **283 uW** | 165 uW | 196 uW | 163 uW |
 
 Two rows are missed at a crossing. stage_gain falls to 0.774 at ss with best-case passives, because the smaller MIM capacitance lowers the hold capacitor's share of G, and it is listed in signoff/pending. bias_pd_leakage, a row held at 27 C like the specification's power-down current, reaches 2.1 to 2.5 uA at ff and 105 C through the off pass switches of the VCM helper dividers, and it is listed too. bias_power is a row at tt alone, and its 283 uW at ff -40 C is the larger line current of that corner.
+
+## Clock generator and bit logic
+
+The clock rows already run every corner at -40, 27 and 105 C in CI, which covers ss 105 C and ff -40 C. The clockgen and bitlogic testbenches, which run on VDDD alone, were also run at ff with VDDD at 1.08 V (`--corner ff --at vddd=1.08`, three temperatures for clockgen) and at the two crossed-passive corners (`--corner ff_wcs`, `--corner ss_bcs`), after the bit-6 delay was lengthened (design note "Bit-6 decision lost after the clock drivers were resized"), on 21 December 2026. Every clock row was met, and the bit logic gave no wrong bit:
+
+| Row | ff, VDDD 1.08 V | ff, worst-case passives | ss, best-case passives | Limit |
+|---|---|---|---|---|
+| clock_gap | 0.140 ns | 0.101 ns | 0.217 ns | 0.3 ns at most |
+| clock_hold_before_reset | 0.081 ns | 0.054 ns | 0.122 ns | 0.05 ns or more |
+| clock_deadline | 0.555 ns | 0.397 ns | 0.818 ns | 0.85 ns at most |
+| clock_deadline_last | 0.973 ns | 0.691 ns | 1.464 ns | 1.5 ns at most |
+| clock_transfer | 1.844 ns | 1.884 ns | 1.774 ns | 1.75 ns or more |
+| clock_late_step | 0.197 ns | 0.138 ns | 0.301 ns | 0.33 ns at most |
+| clock_compare_before_hold | 0.902 ns | 1.216 ns | 0.353 ns | 0.15 ns or more |
+| logic_errors | 0 | 0 | 0 | 0 |
+
+The smallest margins of the other clock rows at these crossings were 0.020 ns (clock_late_after_deadline, ff worst-case passives, -40 C), 0.023 ns (clock_compare_lead) and 0.005 ns (clock_node_reset_lead), as at ff -40 C in CI.
