@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had the specification and the plan
-and worked concrete cases by hand. Their findings R1 to R13 and the later cases S1 to S3 are listed below with
-the failing case, the fix that the design carries and the run or test that covers it. R14 to R23 come from
-the review of the first circuit on transistors, and S4 from the work on this revision. Figures come from
+Findings R1 to R13 and the later cases S1 to S3 come from the design review of the plan, written from
+the specification and the plan with concrete cases before any circuit was drawn. R14 to R23 come from the
+design review of the first circuit on transistors, and S4 from the work on this revision. Each is listed
+with the failing case, the fix that the design carries and the run or test that covers it. Figures come from
 the schematic netlists; the run that made each is named in the datasheet.
 
 .. list-table::
