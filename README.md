@@ -21,28 +21,29 @@ switches, capacitors and followers as the sample and shares its gain.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| DNL, 256-sample ramp, tt | 0.25 LSB | 0.5 LSB | run S, ramp, tt |
-| INL, tt / ss / ff | 0.25 / 0.44 / 0.25 LSB | 1 LSB | run S, ramp, each corner |
-| missing codes, tt / ss / ff | 0 / 0 / 0 | 0 | run S, ramp, each corner |
-| code error, 121 MHz sine, tt | 1 LSB | 1 LSB | run S, dynamic, tt |
-| aperture delay, tt | 0.465 ns | 0 to 0.5 ns | run S, dynamic, tt |
-| power at 250 MS/s, tt | 6.86 mW | 7 mW | run S, dynamic, tt |
-| comparator decision at 5 mV, ss, -40 C / 105 C | 0.363 / 0.407 ns | 1 ns | run S, comparator |
-| comparator offset sigma, 30 samples, tt | 1.83 mV | 2 mV | run S, offset |
-| PD release to settled code, tt / ss / ff | 41 / 41 / 33 ns | 200 ns | run S, wake |
-| power-down current, tt | 2.58 uA | 2 uA (stretch) | run S, sleep |
+| DNL, 256-sample ramp, tt | 0.25 LSB | 0.5 LSB | run C, ramp, tt |
+| INL, tt / ss / ff | 0.25 / 0.44 / 0.25 LSB | 1 LSB | run C, ramp, each corner |
+| missing codes, tt / ss / ff | 0 / 0 / 0 | 0 | run C, ramp, each corner |
+| code error, 121 MHz sine, tt | 1 LSB | 1 LSB | run C, dynamic, tt |
+| aperture delay, tt | 0.465 ns | 0 to 0.5 ns | run C, dynamic, tt |
+| power at 250 MS/s, tt | 6.86 mW | 7 mW | run C, dynamic, tt |
+| comparator decision at 5 mV, ss, -40 C / 105 C | 0.363 / 0.407 ns | 1 ns | run C, comparator |
+| comparator offset sigma, 30 samples, tt | 1.83 mV | 2 mV | run C, offset |
+| PD release to settled code, tt / ss / ff | 41 / 41 / 33 ns | 200 ns | run C, wake |
+| power-down current, tt | 2.58 uA | 2 uA (stretch) | run C, sleep |
 
 Every figure is from the schematic (xschem netlists of the leaf cells with junction areas and estimated wire
 loads, SPICE above them) simulated in ngspice 45 with the kit's PSP models; nothing is drawn or extracted
-yet. Run S is the whole sign-off, `signoff run signoff/adc.toml`, of 21 December 2026 on 8 cores, on the
-circuits and benches of this revision. doc/datasheet.md has the full set, and signoff/pending, which CI
-prints, lists the rows not met (comparator noise, the late step through the preamplifier at ss, the
-order of the late selects on ties) and the parts not built yet.
+yet. Run C is the CI run (`.ci/run`) of 21 December 2026 on a clean clone of the circuits and benches of
+this revision, with an empty HOME, on 8 cores; it ended SIGNOFF OPEN. doc/datasheet.md has the full set,
+and signoff/pending, which CI prints, lists the rows not met (comparator noise, the late step through the
+preamplifier at ss, the order of the late selects on ties) and the parts not built yet.
 
-In run S the specification's simulations took 3,388 s of wall time on 8 cores and 33,732 s of processor
-time, and the two planted faults 81 s, so a whole CI run takes about an hour there, against an aim of 45
-minutes. The ramp and the wake-up runs are 71 % of the processor time. One converted sample of the ramp
-costs 21 to 26 s of processor time, pre-roll included; the datasheet's cost table has every bench.
+Run C took 43 minutes (2,572 s) on 8 cores, within the aim of 45: 2,483 s of wall time for the
+specification's simulations and 72 s for the two planted faults. Its 24,665 s of processor time would take
+about 103 minutes on 4 cores. The ramp and the wake-up runs are 69 % of the processor time, and one
+converted sample of the ramp costs 14 to 19 s of processor time, pre-roll included; the datasheet's cost
+table has every bench.
 
 ## Sign-off
 
@@ -57,7 +58,7 @@ everything; each sets up what it needs (the Python environment in build/venv and
 build/xschem) on a fresh clone.
 
 The main job, the 256-sample ramp at the typical corner with its DNL and INL plot, written to
-build/linearity_tt.png (four chunks of about 1,360 s of processor time each in run S, so about 23 minutes
+build/linearity_tt.png (four chunks of about 960 s of processor time each in run C, so about 16 minutes
 with four free cores):
 
     make ramp

@@ -2,12 +2,7 @@
 
 sap_adc is a 6-bit, 250 MS/s successive-approximation pipelined converter in IHP SG13G2, built on the 1.2 V MOS devices for the eye monitor of a PAM4 receiver. Six track-and-hold stages pass each sample down an analog shift register, one stage per clock phase. Every stage owns one comparator and one capacitor DAC, and the DAC of stage k is set by the k - 1 bits already decided. A replica chain of the same cells, clocked alike and fed the reference, drives every DAC, so each threshold has the same gain as the sample it is compared with.
 
-Every figure below comes from the schematic: xschem netlists of the leaf cells with junction areas and estimated wire loads, and SPICE above them, simulated in ngspice 45 with the kit's PSP models. Nothing is drawn or extracted yet. Two runs made the figures:
-
-- run S, the whole sign-off `signoff run signoff/adc.toml` of 21 December 2026 on 8 cores, on the circuits and benches of this revision;
-- run L, `signoff sim signoff/adc.toml latestep` of the same day, after the late-step testbench was given its own transient operating point (run S had no value at ff -40 C there; see the design note "Late-step testbench without an operating point at ff -40 C").
-
-The bench and corner of each figure are named. Rows not met are listed in signoff/pending, which CI prints.
+Every figure below comes from the schematic: xschem netlists of the leaf cells with junction areas and estimated wire loads, and SPICE above them, simulated in ngspice 45 with the kit's PSP models. Nothing is drawn or extracted yet. The figures are from run C, the CI run (`.ci/run`) of 21 December 2026 on a clean clone of the circuits and benches of this revision, with an empty HOME, on 8 cores; it ended SIGNOFF OPEN, with every failing row on signoff/pending, in 2,572 s. An earlier whole sign-off run of the same circuits on the work tree gave the same value for every row, except that its late-step testbench had no operating point at ff -40 C (design note "Late-step testbench without an operating point at ff -40 C"). The bench and corner of each figure are named. Rows not met are listed in signoff/pending, which CI prints.
 
 ## Ports
 
@@ -31,7 +26,7 @@ The bench and corner of each figure are named. Rows not met are listed in signof
 
 Rows with a temperature list also run their corner at -40 C and 105 C; the clock rows run every corner at -40, 27 and 105 C.
 
-## Conversion (run S)
+## Conversion (run C)
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -45,11 +40,11 @@ Rows with a temperature list also run their corner at -40 C and 105 C; the clock
 | power, converting the sine | 6.86 mW | | | 7 mW at tt | dynamic |
 | tie cases breaking the tie rule | 0 | 0 | | 0 | tie |
 
-The ramp has 256 samples at half steps, (n + 1/2) FS/256, in four chunks of 64, each starting awake with three samples of pre-roll. Four samples fall in each code, so DNL and INL are resolved to 0.25 LSB. Codes are read half a period after each rising CLK edge, four cycles after their sample. The sine record has 64 samples of 31 input cycles (121.1 MHz) in two chunks. The plot below is drawn by benches/plot_linearity.py from the typical ramp codes of run S (a generated file).
+The ramp has 256 samples at half steps, (n + 1/2) FS/256, in four chunks of 64, each starting awake with three samples of pre-roll. Four samples fall in each code, so DNL and INL are resolved to 0.25 LSB. Codes are read half a period after each rising CLK edge, four cycles after their sample. The sine record has 64 samples of 31 input cycles (121.1 MHz) in two chunks. The plot below is drawn by benches/plot_linearity.py from the typical ramp codes of run C (a generated file).
 
 ![DNL and INL of the 256-sample ramp at tt](linearity_tt.png)
 
-## Comparator (run S)
+## Comparator (run C)
 
 | Figure | Value | Limit | Bench |
 |---|---|---|---|
@@ -70,7 +65,7 @@ Decision time against overdrive in the chain bench (comparator_overdrive), compa
 
 Offset is specified at the comparator's node N. Referred to the converter input, the stage-6 comparator's offset is about 1.3 LSB sigma, so the converter needs the offset trim that is planned (comparator_trim in signoff/pending).
 
-## Track, hold and chains (run S)
+## Track, hold and chains (run C)
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -84,7 +79,7 @@ Offset is specified at the comparator's node N. Referred to the converter input,
 | threshold spread of stage 6 from its followers and DAC, 20 mismatch samples | 0.147 LSB | | | 0.25 LSB | stage_mismatch |
 | the same with the comparator's offset, referred to the input | 0.37 LSB | | | 1 LSB | stage_mismatch |
 
-Late step of stage 2 (run L), ss and ff at -40 C and 105 C:
+Late step of stage 2, ss and ff at -40 C and 105 C:
 
 | Figure | ss -40 C | ss 105 C | ff -40 C | ff 105 C | Limit |
 |---|---|---|---|---|---|
@@ -93,7 +88,7 @@ Late step of stage 2 (run L), ss and ff at -40 C and 105 C:
 | hold switches open before stage 2's hold gates move | 0.029 ns | 2.29 ns | 0.020 ns | 0.021 ns | 0 or more |
 | tie samples with a select out of order | 2 | 2 | 1 | 2 | 0 (not met) |
 
-## Bias, references and wake-up (run S)
+## Bias, references and wake-up (run C)
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -109,7 +104,7 @@ Late step of stage 2 (run L), ss and ff at -40 C and 105 C:
 | PD release to a settled code, DC input at a code centre | 41 ns | 41 ns | 33 ns | 200 ns | wake |
 | supply current in power-down, clock running | 2.58 uA | | | 2 uA at tt (stretch, not met) | sleep |
 
-## Clocks and bit logic (run S)
+## Clocks and bit logic (run C)
 
 The clock generator's intervals are checked at each corner at -40, 27 and 105 C (bench clockgen); the worst of the nine runs of each is given.
 
@@ -132,36 +127,36 @@ The bit logic (bench bitlogic: a seeded comparator pattern with late decisions o
 
 Each block's shortest bench also ran once outside CI at ss 105 C, ff -40 C, ff 1.08 V 105 C and with the passives crossed against the transistors; the design note "Crossings of the corners" has the runs and their commands. Two rows miss there and are listed in signoff/pending: stage_gain is 0.774 at ss with best-case passives, and the bias leakage in power-down reaches 2.1 to 2.5 uA at ff 105 C.
 
-## Simulation cost (run S)
+## Simulation cost (run C)
 
-Processor seconds of every bench, summed over its runs at each corner, as printed by `python3 benches/cost.py build/signoff/adc` after run S. Each plain deck reports ngspice's analysis time; the runners of the whole converter and of the offset search report the processor time of their ngspice children. The last column is the bench's time-out in signoff/adc.toml, about three times its longest run's wall time in run S.
+Processor seconds of every bench, summed over its runs at each corner, as printed by `python3 benches/cost.py build/signoff/adc` after run C. Each plain deck reports ngspice's analysis time; the runners of the whole converter and of the offset search report the processor time of their ngspice children. The last column is the bench's time-out in signoff/adc.toml, about three times the wall time of its longest run in the earlier whole sign-off run on the work tree, and at most the 120 minutes of CI.
 
 | Bench | Runs | tt (s) | ss (s) | ff (s) | All (s) | minutes |
 |---|---|---|---|---|---|---|
-| ramp | 3 | 5428 | 6624 | 5146 | 17198 | 120 |
-| wake | 3 | 2002 | 2728 | 2005 | 6735 | 120 |
-| latebit | 3 | 604 | 574 | 532 | 1710 | 30 |
-| dynamic | 1 | 1478 | | | 1478 | 90 |
-| latestep | 4 | | 809 | 346 | 1155 | 30 |
-| bitlogic | 3 | 328 | 456 | 347 | 1131 | 15 |
-| chains | 3 | 309 | 305 | 303 | 917 | 20 |
-| bias | 3 | 262 | 321 | 300 | 883 | 20 |
-| chains_alternating | 3 | 299 | 273 | 255 | 827 | 20 |
-| tie | 2 | 234 | 348 | | 582 | 25 |
-| clockgen | 9 | 120 | 109 | 87 | 316 | 5 |
-| stage_mismatch | 20 | 240 | | | 240 | 2 |
-| offset | 30 | 215 | | | 215 | 3 |
-| holdstage | 3 | 54 | 58 | 46 | 157 | 5 |
-| sleep | 1 | 122 | | | 122 | 10 |
-| comparator_hold | 4 | | 16 | 18 | 34 | 3 |
-| comparator_overdrive | 2 | | 17 | | 17 | 2 |
-| comparator | 2 | | 6 | | 6 | 2 |
-| comparator_op | 8 | | 2 | 2 | 4 | 1 |
-| sampler | 2 | | | 4 | 4 | 2 |
+| ramp | 3 | 3831 | 4960 | 3570 | 12361 | 120 |
+| wake | 3 | 1350 | 1900 | 1327 | 4577 | 120 |
+| latebit | 3 | 440 | 435 | 416 | 1290 | 30 |
+| latestep | 4 | | 687 | 578 | 1265 | 30 |
+| bitlogic | 3 | 297 | 434 | 292 | 1023 | 15 |
+| dynamic | 1 | 1017 | | | 1017 | 90 |
+| bias | 3 | 203 | 209 | 185 | 597 | 20 |
+| tie | 2 | 225 | 349 | | 574 | 25 |
+| chains | 3 | 193 | 179 | 181 | 553 | 20 |
+| chains_alternating | 3 | 184 | 180 | 170 | 534 | 20 |
+| clockgen | 9 | 106 | 118 | 103 | 327 | 5 |
+| offset | 30 | 175 | | | 175 | 3 |
+| stage_mismatch | 20 | 134 | | | 134 | 2 |
+| holdstage | 3 | 25 | 38 | 44 | 107 | 5 |
+| sleep | 1 | 80 | | | 80 | 10 |
+| comparator_hold | 4 | | 15 | 13 | 29 | 3 |
+| comparator_overdrive | 2 | | 13 | | 13 | 2 |
+| comparator_op | 8 | | 2 | 2 | 3 | 1 |
+| comparator | 2 | | 2 | | 2 | 2 |
+| sampler | 2 | | | 2 | 2 | 2 |
 | comparator_noise | 1 | | | | 0 | 1 |
-| all | | | | | 33732 | |
+| all | | | | | 24665 | |
 
-latestep's ff -40 C run gave no value in run S (it stopped in its operating point); run L's four runs, alone on the machine, cost 796 s. Processor time grows with the load: the two ss runs of latestep cost 809 s in run S, where every core was busy, and 388 s in run L. The whole specification took 3,388 s of wall time on 8 cores in run S and the two planted faults 81 s, so a whole run of CI is about 59 minutes there, against an aim of 45: the ramp (17,198 s) and the wake-up runs (6,735 s, 50 cycles from a cold start at about 45 s a cycle) are 71 % of the processor time, and the slow corner's ramp chunks, about 1,650 s each, set the wall time. One converted sample of the ramp costs 21.2 s of processor time at tt, 25.9 s at ss and 20.1 s at ff, pre-roll included, and the sine record 23.1 s at tt.
+Run C took 2,572 s (43 minutes) on 8 cores from the clone to its last line: 2,483 s for the specification's simulations and 72 s for the two planted faults, within the aim of 45 minutes. The 24,665 s of processor time would take about 103 minutes on 4 cores, within the 120 minutes of CI but not within the aim. The ramp (12,361 s) and the wake-up runs (4,577 s, 50 cycles from a cold start) are 69 % of the processor time, and the slow corner's ramp chunks, about 1,240 s each, set the wall time. One converted sample of the ramp costs 15.0 s of processor time at tt, 19.4 s at ss and 14.0 s at ff, pre-roll included, and the sine record 15.9 s at tt. Processor time grows with the load on the machine: the earlier whole run, beside other simulations, took 33,732 s for the same benches.
 
 ## Open items
 

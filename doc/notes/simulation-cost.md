@@ -13,7 +13,7 @@ One thread of this machine (8 cores, 2.0 GHz Xeon) costs the following per simul
 | tie bench, 18 cycles | tt | 17.2 |
 | tie bench, 18 cycles | ss | 28.6 |
 
-In the whole sign-off run of 21 December 2026 (the datasheet's cost table), with every core busy, a ramp cycle cost 18.9 s at tt, 23.0 s at ss and 17.9 s at ff, and the sine record 18.5 s at tt. Processor time itself grows with the load: the two ss runs of the late-step testbench cost 809 s in that run and 388 s alone.
+In the CI run of 21 December 2026 on a clean clone (the datasheet's cost table), with every chunk of every corner running at once, a ramp cycle cost 13.3 s at tt, 17.2 s at ss and 12.4 s at ff, and the sine record 12.7 s at tt. Processor time itself grows with the load: a whole sign-off run of the same circuits on the work tree, beside other simulations, cost 18.9, 23.0 and 17.9 s a ramp cycle, and the two ss runs of the late-step testbench cost 809 s there and 388 s alone.
 
 About 86 % of the time is spent evaluating the PSP devices, and 1,040 of the converter's transistors are in the kit's logic cells.
 
