@@ -177,7 +177,7 @@ the schematic netlists; the run that made each is named in the datasheet.
      - fails inl at ss
      - Each late select passes a nand and an x4 buffer, the deadline does not grow at ss 105 C, and the
        late step reaches N 0.30 ns after the deadline at ss -40 C. N of stage 2 settles to 0.11 LSB at
-       every corner, but the preamplifier behind the new comparator's hold switches is left 0.60 to 0.68
+       every corner, but the preamplifier behind the new comparator's hold switches is left 0.60 to 0.69
        LSB short at ss; that row and the select-order row are listed in signoff/pending.
      - bench ``clockgen``, rows ``clock_late_step``, ``clock_deadline``; bench ``latestep``, rows
        ``late_step_residual``, ``late_step_preamp``, ``late_select_order``

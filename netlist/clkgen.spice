@@ -47,7 +47,7 @@ xd61 d61 db5 db5 db5 db5 VDDD VSS sg13g2_nand4_1 $ four series nmos: bit 6 close
 xd62 d62 d61 d61 VDDD VSS sg13g2_nor2_1 $ two series pmos
 xd63 d63 d62 VDDD VSS sg13g2_inv_1 $ x1: light load on the stack
 xd65 d65 d63 VDDD VSS sg13g2_inv_1 $ x1 pair: 0.05 ns at tt, so a bit-6 decision after the bit-4 deadline still meets its latch's setup
-xd66 d66 d65 VDDD VSS sg13g2_inv_1
+xd66 d66 d65 VDDD VSS sg13g2_inv_1 $ x1: second of the pair, one x1 load
 xd64 d64 d66 VDDD VSS sg13g2_inv_1 $ x1: two gates
 
 * compare clocks
