@@ -3,14 +3,16 @@ export PDK := ihp-sg13g2
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
 CELLS := bootstrap sampler hold dacbit comparator bias vcm
+DRAWN := hold comparator
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEM := xschem --rcfile $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc -n -s -q -x -o build/xschem --tcl 'set undo_type memory'
 VENV := build/venv/installed
 RAMP := build/ramp/spec/ramp/tt/ramp_codes.txt
 
-.PHONY: all setup netlists test check ramp clean
+.PHONY: all setup netlists layout test check ramp clean
 .DELETE_ON_ERROR:
 
-all: netlists
+all: netlists layout
 
 setup: $(VENV)
 
@@ -26,6 +28,15 @@ build/xschem/%.spice: cells/%.sch
 	$(XSCHEM) $<
 	@test -s $@
 	@! grep -n 'IS MISSING\|^\*\*\*\* \|\bnet[0-9][0-9]*\b' $@
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+# magic writes the generated devices' cells beside the script's working folder, so it runs in build/layout
+build/layout/%.gds: layout/%.tcl layout/place.tcl
+	@mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../$< > $*.log 2>&1 < /dev/null
+	@test -s $@
+	@grep 'magic drc errors' build/layout/$*.log
 
 test: setup netlists
 	python3 -m pytest -q measure tests
