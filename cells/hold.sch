@@ -25,7 +25,7 @@ T {2 x 3 um between the gates, two fingers each, mirrored
 so that both gates carry the same junction. The next
 sample's current through the hold capacitors is
 differential and sees a third of the clamps' resistance} 1080 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 0 0 0 {name=C1 model=cap_cmim w=8.16u l=8.16u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 0 0 0 {name=C1 model=cap_cmim w=5.3u l=11.0u m=2 spiceprefix=X}
 C {lab_pin.sym} 100 -30 0 0 {name=l1 lab=GP}
 C {lab_pin.sym} 100 30 0 0 {name=l2 lab=INP}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -42,8 +42,8 @@ C {lab_pin.sym} 520 -30 0 1 {name=l7 lab=OUTP}
 C {lab_pin.sym} 480 0 0 0 {name=l8 lab=GP}
 C {lab_pin.sym} 520 30 0 1 {name=l9 lab=VSS}
 C {lab_pin.sym} 520 0 0 1 {name=l10 lab=OUTP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=M3 l=0.5u w=37.5u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X
-as=7.35p ad=7.35p ps=53.8u pd=53.8u
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=M3 l=0.5u w=37.5u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
+as=7.14p ad=7.14p ps=42.12u pd=42.12u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 720 -30 0 1 {name=l11 lab=VDDA}
 C {lab_pin.sym} 680 0 0 0 {name=l12 lab=IB}
@@ -56,7 +56,7 @@ C {lab_pin.sym} 920 -30 0 1 {name=l15 lab=VDDA}
 C {lab_pin.sym} 880 0 0 0 {name=l16 lab=IB}
 C {lab_pin.sym} 920 30 0 1 {name=l17 lab=IB}
 C {lab_pin.sym} 920 0 0 1 {name=l18 lab=VDDA}
-C {sg13g2_pr/cap_cmim.sym} 100 400 0 0 {name=C2 model=cap_cmim w=8.16u l=8.16u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 400 0 0 {name=C2 model=cap_cmim w=5.3u l=11.0u m=2 spiceprefix=X}
 C {lab_pin.sym} 100 370 0 0 {name=l21 lab=GN}
 C {lab_pin.sym} 100 430 0 0 {name=l22 lab=INN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=M4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -73,8 +73,8 @@ C {lab_pin.sym} 520 370 0 1 {name=l27 lab=OUTN}
 C {lab_pin.sym} 480 400 0 0 {name=l28 lab=GN}
 C {lab_pin.sym} 520 430 0 1 {name=l29 lab=VSS}
 C {lab_pin.sym} 520 400 0 1 {name=l30 lab=OUTN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 400 0 0 {name=M6 l=0.5u w=37.5u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X
-as=7.35p ad=7.35p ps=53.8u pd=53.8u
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 400 0 0 {name=M6 l=0.5u w=37.5u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
+as=7.14p ad=7.14p ps=42.12u pd=42.12u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 720 370 0 1 {name=l31 lab=VDDA}
 C {lab_pin.sym} 680 400 0 0 {name=l32 lab=IB}

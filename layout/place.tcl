@@ -87,18 +87,42 @@ proc wire {level w args} {
     }
 }
 
-# a stack of vias at (x, y) from metal level LO up to level HI. Every metal around a cut is a square
-# of 0.39 um, which meets the end enclosures and the least area of Metal2 to Metal5 (0.144 um2) on its
-# own; TopVia1 takes 0.82 um of Metal5 and 1.64 um of TopMetal1.
-proc via {lo hi x y} {
+# a via stack at (x, y) from metal LO to HI. Each metal around a cut is a 0.39 um square, which meets
+# the end enclosures and the least area of Metal2 to Metal5 on its own; the Metal1 under Via1 is
+# 0.3 x 0.22 um (DIR h) or 0.22 x 0.3 um (v) to fit beside a ring's contact strip. TopVia1 takes
+# 0.82 um of Metal5 and 1.64 um of TopMetal1. BARE leaves out the lowest metal, for a cut onto a
+# generator's own strip.
+proc via {lo hi x y {dir h} {bare 0}} {
     for {set l $lo} {$l < $hi} {incr l} {
         set h [expr {[lindex $::cutsize $l] / 2.0}]
-        set a [expr {$l == 5 ? 0.41 : 0.195}]
+        if {$l == 1} {
+            lassign [expr {$dir eq "h" ? {0.15 0.11} : {0.11 0.15}}] ax ay
+        } else {
+            set ax [expr {$l == 5 ? 0.41 : 0.195}]
+            set ay $ax
+        }
         set b [expr {$l == 5 ? 0.82 : 0.195}]
-        rect [lindex $::metal $l] [expr {$x - $a}] [expr {$y - $a}] [expr {$x + $a}] [expr {$y + $a}]
+        if {!($bare && $l == $lo)} {
+            rect [lindex $::metal $l] [expr {$x - $ax}] [expr {$y - $ay}] [expr {$x + $ax}] [expr {$y + $ay}]
+        }
         rect [lindex $::metal [expr {$l + 1}]] [expr {$x - $b}] [expr {$y - $b}] [expr {$x + $b}] [expr {$y + $b}]
         rect [lindex $::cut $l] [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
     }
+}
+
+# a via from a column's Metal2 stripe to a Metal3 line 0.2 um wide, for columns 0.51 um apart
+proc colvia {x y} {
+    rect metal2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    rect metal3 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# the centre of a guard ring's contact strip at a corner (ll lr ul ur) of a placed device
+proc corner {inst which} {
+    lassign [bb $inst] x1 y1 x2 y2
+    set x [expr {[string index $which 1] eq "l" ? $x1 + 0.46 : $x2 - 0.46}]
+    set y [expr {[string index $which 0] eq "l" ? $y1 + 0.46 : $y2 - 0.46}]
+    return [list $x $y]
 }
 
 # a port label on metal level LEVEL over a square of side S at (x, y)
