@@ -56,23 +56,23 @@ wire 4 0.3 -$xa $ygp $xa $ygp
 wire 4 0.3 [expr {-$xb - 0.4}] $ygn $xa $ygn
 
 # switch columns: GP leaves from the top of its column, GN from the bottom
-proc tap {x y ybar} {
+proc riser {x y ybar} {
     colvia $x $y
     wire 3 0.2 $x $y $x $ybar
     via 3 4 $x $ybar
 }
 lassign [cols m1] a b c
-tap $b [expr {$ysw + 0.65}] $ygp
+riser $b [expr {$ysw + 0.65}] $ygp
 lassign [cols m4] a b c
-tap $b [expr {$ysw - 0.65}] $ygn
+riser $b [expr {$ysw - 0.65}] $ygn
 lassign [cols m8] a b c
-tap $a [expr {$ysw + 0.4}] $ygp
-tap $c [expr {$ysw + 0.4}] $ygp
-tap $b [expr {$ysw - 0.4}] $ygn
+riser $a [expr {$ysw + 0.4}] $ygp
+riser $c [expr {$ysw + 0.4}] $ygp
+riser $b [expr {$ysw - 0.4}] $ygn
 lassign [cols m9] a b c
-tap $a [expr {$ysw - 0.4}] $ygn
-tap $c [expr {$ysw - 0.4}] $ygn
-tap $b [expr {$ysw + 0.4}] $ygp
+riser $a [expr {$ysw - 0.4}] $ygn
+riser $c [expr {$ysw - 0.4}] $ygn
+riser $b [expr {$ysw + 0.4}] $ygp
 
 # VCMH
 # reset sources joined on Metal3 across each reset switch, on the side its held node leaves free
