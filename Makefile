@@ -41,7 +41,10 @@ build/layout/%.gds: layout/%.tcl layout/place.tcl
 test: setup netlists
 	python3 -m pytest -q measure tests
 
-check: test
+# the drawn cells' own configurations first, because they take seconds and the converter an hour
+check: test layout
+	signoff run signoff/hold.toml
+	signoff run signoff/comparator.toml
 	signoff run signoff/adc.toml
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending

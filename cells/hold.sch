@@ -6,8 +6,9 @@ S {}
 E {}
 T {hold, P side} 60 -160 0 0 0.3 0.3 {}
 T {hold, N side} 60 240 0 0 0.3 0.3 {}
-T {100 fF: the next stage's load sets the settling;
-share 0.84, kT/C 0.2 mV} 20 50 0 0 0.2 0.2 {}
+T {175 fF as two 5.3 x 11 um units in one A B B A row:
+the drawn gate wiring takes about 14 fF off the share, and
+the extracted stage keeps 0.79 at ff, kT/C 0.15 mV} 20 50 0 0 0.2 0.2 {}
 T {4 um as two fingers around one drain: the gate-to-gate
 switches carry the differential current, so the clamps
 hold the common mode. 6 um left the gain at 0.778 at ff} 240 50 0 0 0.2 0.2 {}
@@ -15,7 +16,7 @@ T {30/0.2 um, 6 fingers around 3 drains: gm/Id 12 at 125 uA,
 and the shared drains halve the junction from VSS to the
 output's own n-well. 24 um gained 1 % of gain at ff but
 lost 0.07 % on the alternating input} 440 50 0 0 0.2 0.2 {}
-T {37.5/0.5 um in 25 fingers sharing drains: 125 uA at
+T {37.5/0.5 um in 12 fingers sharing drains: 125 uA at
 Vdsat 0.18 V. 25 separate fingers of 2.75 um put 50 fF of
 junction and overlap on the output, 1.2 % on the
 alternating input at ss -40 C} 660 50 0 0 0.2 0.2 {}

@@ -11,49 +11,55 @@ set xb [expr {0.5 * $pitch}]
 foreach x [list -$xa -$xb $xb $xa] i {1 2 3 4} {
     dev c$i cap_cmim $x 0 w $cw l $cl
 }
-set left [expr {min(-12.6, -$xa - $cw / 2 - 0.9)}]
+set left [expr {min(-12.6, -$xa - $cw - 1.7)}]
 set right 16.6
 set base [expr {-$cl / 2 - 0.6}]
 
 # switches
 # resets to VCMH on both sides and the cross pair between them, each in its own p+ ring
-set ysw [expr {$base - 4.6}]
+set ysw [expr {$base - 5.8}]
 dev m1 sg13_lv_nmos -6.6 $ysw w 2 l 0.13 nf 2 guard 1 conn_gates 1
 dev m8 sg13_lv_nmos -1.8 $ysw w 1.5 l 0.13 nf 2 guard 1 conn_gates 1
 dev m9 sg13_lv_nmos 1.8 $ysw w 1.5 l 0.13 nf 2 guard 1 conn_gates 1
 dev m4 sg13_lv_nmos 6.6 $ysw w 2 l 0.13 nf 2 guard 1 conn_gates 1
 
 # followers, each in its own n-well tied to its source
-set yfo [expr {$ysw - 8.5}]
+set yfo [expr {$ysw - 9.1}]
 dev m2 sg13_lv_pmos -4.4 $yfo w 5 l 0.2 nf 6 guard 1 conn_gates 1
 dev m5 sg13_lv_pmos 4.4 $yfo w 5 l 0.2 nf 6 guard 1 conn_gates 1
 
 # current sources
 # one row of 26 fingers in a VDDA well, drains A B B A A B | B A A B B A, a dummy finger at each end
-set ycs [expr {$ysw - 17}]
+set ycs [expr {$yfo - 8.5}]
 # (the rings carry metal only over their contacts and none along the top, where the gate strips leave)
 dev m3 sg13_lv_pmos 0 $ycs w 3.125 l 0.5 nf 26 guard 1 conn_gates 0 viagate 0 gtc 0 full_metal 0
 dev m7 sg13_lv_pmos 14.5 $ycs w 1.5 l 0.5 nf 1 guard 1 conn_gates 1 viagate 0 gtc 0 full_metal 0
 
 # held nodes
-# GP on Metal4 above the switches and GN below them, so that the two meet only where they cross
+# The switch row turns into itself under a half turn with GP and GN exchanged: GP on a Metal4 line
+# above it and GN below, RST on a Metal2 line outside each. A difference of 0.17 fF between the RST
+# couplings of the two gates was 2 to 7 % of the signal at stages 3 and 4 with an alternating input.
 set ydrop [expr {$base - 1.02}]
 set ygp [expr {$ysw + 2.6}]
-set ygn [expr {$ysw - 2.5}]
+set ygn [expr {$ysw - 2.6}]
+set yrt [expr {$ysw + 3.6}]
+set yrb [expr {$ysw - 3.6}]
 set ytop [expr {-$cl / 2 + 0.2}]
 foreach x [list -$xa $xa] {
     wire 6 1.64 $x $ytop $x $ydrop
     via 4 6 $x $ydrop
     wire 4 0.3 $x $ydrop $x $ygp
 }
+
+# GN drops pass the upper RST line and GP on Metal5, far above both
 foreach x [list [expr {-$xb - 0.4}] [expr {$xb + 0.4}]] {
     wire 6 1.64 $x $ytop $x $ydrop
-    via 3 6 $x $ydrop
-    wire 3 0.2 $x $ydrop $x $ygn
-    via 3 4 $x $ygn
+    via 5 6 $x $ydrop
+    wire 5 0.3 $x $ydrop $x $ygn
+    via 4 5 $x $ygn
 }
 wire 4 0.3 -$xa $ygp $xa $ygp
-wire 4 0.3 [expr {-$xb - 0.4}] $ygn $xa $ygn
+wire 4 0.3 -7.4 $ygn $xa $ygn
 
 # switch columns: GP leaves from the top of its column, GN from the bottom
 proc riser {x y ybar} {
@@ -74,33 +80,37 @@ riser $a [expr {$ysw - 0.4}] $ygn
 riser $c [expr {$ysw - 0.4}] $ygn
 riser $b [expr {$ysw + 0.4}] $ygp
 
-# VCMH
-# reset sources joined on Metal3 across each reset switch, on the side its held node leaves free
-set yvc [expr {$ysw - 4.0}]
-lassign [cols m1] a b c
-set y [expr {$ysw - 0.6}]
-colvia $a $y
-colvia $c $y
-wire 3 0.3 $a $y $c $y
-via 3 4 $b $y
-wire 4 0.3 $b $y $b $yvc
-lassign [cols m4] a b c
-set y [expr {$ysw + 0.6}]
-colvia $a $y
-colvia $c $y
-wire 3 0.3 $a $y 7.75 $y 7.75 $yvc
-via 3 4 7.75 $yvc
-wire 4 0.3 $left $yvc 7.75 $yvc
-
 # RST
-# every switch gate from its lower gate pad down to one Metal2 line
-set yrst [expr {$ysw - 3.2}]
-foreach d {m1 m8 m9 m4} {
-    lassign [pin $d G] gx gy
-    set gy [expr {2 * $ysw - $gy}]
-    wire 2 0.2 $gx $gy $gx $yrst
+# both gate pads of every switch, the left pair's left fingers and the right pair's right fingers,
+# joined through the middle of the row and out between the followers on a line under both
+foreach d {m1 m8 m9 m4} side {-1 -1 1 1} {
+    set gx [expr {[lindex $::origin($d) 0] + $side * 0.255}]
+    set gy [expr {[lindex [pin $d G] 1] - $ysw}]
+    wire 2 0.2 $gx [expr {$ysw + $gy}] $gx $yrt
+    wire 2 0.2 $gx [expr {$ysw - $gy}] $gx $yrb
 }
-wire 2 0.3 $left $yrst [expr {[lindex [pin m4 G] 0]}] $yrst
+wire 2 0.3 -6.855 $yrt 6.855 $yrt
+wire 2 0.3 -6.855 $yrb 6.855 $yrb
+set yrst [expr {$yfo - 4.2}]
+wire 2 0.3 0 $yrt 0 $yrst
+wire 2 0.3 $left $yrst $right $yrst
+
+# a GP stub over the upper RST line makes up the RST coupling that GN takes below the row
+set lbal 3.2
+via 3 4 -4.6 $ygp
+wire 3 0.2 -4.6 $ygp -4.6 $yrt [expr {-4.6 + $lbal}] $yrt
+
+# VCMH
+# one Metal4 line along the middle of the switch row, over the columns of both held nodes alike,
+# onto the outer columns of each reset switch
+foreach d {m1 m4} {
+    lassign [cols $d] a b c
+    foreach x [list $a $c] {
+        colvia $x $ysw
+        via 3 4 $x $ysw
+    }
+}
+wire 4 0.3 $left $ysw $right $ysw
 
 # VSS
 # follower drains on one Metal3 line, every switch ring down to it from a lower corner
@@ -108,12 +118,12 @@ set yvss [expr {$yfo + 1.5}]
 foreach d {m2 m5} {
     foreach x [sd $d D] { colvia $x $yvss }
 }
-foreach {d c} {m1 ll m8 lr m9 ll m4 ll} {
+foreach {d c} {m1 ll m8 lr m9 ll m4 lr} {
     lassign [corner $d $c] x y
     via 1 3 $x $y
     wire 3 0.2 $x $y $x $yvss
 }
-wire 3 0.3 $left $yvss [lindex [corner m5 lr] 0] $yvss
+wire 3 0.3 $left $yvss [lindex [corner m4 lr] 0] $yvss
 
 # follower gates
 # GP down the left edge on Metal3, across on Metal4 to the inner gate pad; GN mirrored
@@ -214,8 +224,13 @@ set yin [expr {$cl / 2 + 1.72}]
 set ytab [expr {$cl / 2 + 0.82}]
 foreach x [list -$xa $xa] { wire 5 0.6 $x [expr {$cl / 2 + 0.42}] $x $yin }
 wire 5 0.6 -$xa $yin $xa $yin
+# (the A plates carry as much Metal5 beyond their outer edges as the merged B plates carry between
+# them, so that each top plate sees the same Metal5 of its own bottom plate)
 set xm [expr {$xb - $cw / 2 - 0.5}]
 rect metal5 -$xm [expr {-$cl / 2 - 0.6}] $xm [expr {$cl / 2 + 0.6}]
+set xo [expr {$xa + $cw / 2 + 0.6}]
+rect metal5 [expr {-$xo - $xm - 0.1}] [expr {-$cl / 2 - 0.6}] [expr {-$xo + 0.1}] [expr {$cl / 2 + 0.6}]
+rect metal5 [expr {$xo - 0.1}] [expr {-$cl / 2 - 0.6}] [expr {$xo + $xm + 0.1}] [expr {$cl / 2 + 0.6}]
 rect metal5 -0.3 [expr {-$cl / 2 - 0.6}] 0.3 [expr {$ytab + 0.1}]
 via 4 5 0 $ytab
 wire 4 0.3 0 $ytab 0 [expr {$yin + 1.2}]
@@ -226,7 +241,7 @@ port_label INN 4 0 [expr {$yin + 1.2}] 4
 port_label OUTP 3 $left $yout 5
 port_label OUTN 3 $right $yout 6
 port_label RST 2 $left $yrst 7
-port_label VCMH 4 $left $yvc 8
+port_label VCMH 4 $left $ysw 8
 port_label IB 3 $right $yib 9
 port_label VDDA 4 $left $yvdd 1
 port_label VSS 3 $left $yvss 2
