@@ -1,5 +1,6 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+PYTHON_EXE ?= python3
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
 CELLS := bootstrap sampler hold dacbit comparator bias vcm
@@ -9,7 +10,7 @@ XSCHEM := xschem --rcfile $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc -n -s -q 
 VENV := build/venv/installed
 RAMP := build/ramp/spec/ramp/tt/ramp_codes.txt
 
-.PHONY: all setup netlists layout test check ramp clean
+.PHONY: all setup netlists layout plots test check ramp clean
 .DELETE_ON_ERROR:
 
 all: netlists layout
@@ -37,6 +38,10 @@ build/layout/%.gds: layout/%.tcl layout/place.tcl
 	cd build/layout && $(MAGIC) ../../$< > $*.log 2>&1 < /dev/null
 	@test -s $@
 	@grep 'magic drc errors' build/layout/$*.log
+
+# the drawn cells' pictures in doc/ are generated here and committed
+plots: layout
+	for c in $(DRAWN); do $(PYTHON_EXE) layout/plot.py build/layout/$$c.gds doc/layout_$$c.png; done
 
 test: setup netlists
 	python3 -m pytest -q measure tests

@@ -59,7 +59,7 @@ foreach x [list [expr {-$xb - 0.4}] [expr {$xb + 0.4}]] {
     via 4 5 $x $ygn
 }
 wire 4 0.3 -$xa $ygp $xa $ygp
-wire 4 0.3 -7.4 $ygn $xa $ygn
+wire 4 0.3 -$xa $ygn $xa $ygn
 
 # switch columns: GP leaves from the top of its column, GN from the bottom
 proc riser {x y ybar} {
@@ -96,7 +96,7 @@ wire 2 0.3 0 $yrt 0 $yrst
 wire 2 0.3 $left $yrst $right $yrst
 
 # a GP stub over the upper RST line makes up the RST coupling that GN takes below the row
-set lbal 3.2
+set lbal 2.95
 via 3 4 -4.6 $ygp
 wire 3 0.2 -4.6 $ygp -4.6 $yrt [expr {-4.6 + $lbal}] $yrt
 
@@ -112,6 +112,12 @@ foreach d {m1 m4} {
 }
 wire 4 0.3 $left $ysw $right $ysw
 
+# the GN drops cross the VCMH line on Metal5; two GP stubs cross it alike
+foreach x {-9.0 9.0} {
+    via 4 5 $x $ygp
+    wire 5 0.3 $x $ygp $x [expr {$ysw - 0.35}]
+}
+
 # VSS
 # follower drains on one Metal3 line, every switch ring down to it from a lower corner
 set yvss [expr {$yfo + 1.5}]
@@ -126,12 +132,13 @@ foreach {d c} {m1 ll m8 lr m9 ll m4 lr} {
 wire 3 0.3 $left $yvss [lindex [corner m4 lr] 0] $yvss
 
 # follower gates
-# GP down the left edge on Metal3, across on Metal4 to the inner gate pad; GN mirrored
+# GP down the left edge on Metal3, across on Metal4 to the inner gate pad; GN mirrored, with a dummy
+# riser up to the GP line so that both gates carry the same wire
 set yg [lindex [pin m2 G] 1]
 foreach d {m2 m5} x [list -$xa $xa] y [list $ygp $ygn] s {-1 1} {
     set gx [expr {[lindex $::origin($d) 0] - $s * 0.29}]
     via 3 4 $x $y
-    wire 3 0.3 $x $y $x $yg
+    wire 3 0.3 $x $ygp $x $yg
     via 3 4 $x $yg
     wire 4 0.3 $x $yg $gx $yg
     via 2 4 $gx $yg h 1
@@ -229,8 +236,9 @@ wire 5 0.6 -$xa $yin $xa $yin
 set xm [expr {$xb - $cw / 2 - 0.5}]
 rect metal5 -$xm [expr {-$cl / 2 - 0.6}] $xm [expr {$cl / 2 + 0.6}]
 set xo [expr {$xa + $cw / 2 + 0.6}]
-rect metal5 [expr {-$xo - $xm - 0.1}] [expr {-$cl / 2 - 0.6}] [expr {-$xo + 0.1}] [expr {$cl / 2 + 0.6}]
-rect metal5 [expr {$xo - 0.1}] [expr {-$cl / 2 - 0.6}] [expr {$xo + $xm + 0.1}] [expr {$cl / 2 + 0.6}]
+set xstrip 1.5
+rect metal5 [expr {-$xo - $xstrip}] [expr {-$cl / 2 - 0.6}] [expr {-$xo + 0.1}] [expr {$cl / 2 + 0.6}]
+rect metal5 [expr {$xo - 0.1}] [expr {-$cl / 2 - 0.6}] [expr {$xo + $xstrip}] [expr {$cl / 2 + 0.6}]
 rect metal5 -0.3 [expr {-$cl / 2 - 0.6}] 0.3 [expr {$ytab + 0.1}]
 via 4 5 0 $ytab
 wire 4 0.3 0 $ytab 0 [expr {$yin + 1.2}]

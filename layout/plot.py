@@ -26,5 +26,5 @@ for props in view.each_layer():
 view.zoom_fit()
 box = view.box()
 aspect = box.height() / max(box.width(), 1e-9)
-width = 900
+width = 600
 view.save_image(png, width, max(200, int(width * aspect)))
