@@ -55,7 +55,7 @@ check: test layout
 	@cat signoff/pending
 
 # signoff sim exits non-zero while a row of the bench is still open, so the plot only needs the codes
-ramp: setup netlists
+ramp: setup netlists layout
 	rm -f $(RAMP)
 	signoff sim signoff/adc.toml ramp --corner tt --out build/ramp || test -s $(RAMP)
 	python3 benches/plot_linearity.py $(RAMP) build/linearity_tt.png

@@ -3,9 +3,11 @@ Design review
 
 Findings R1 to R13 and the later cases S1 to S3 come from the design review of the plan, written from
 the specification and the plan with concrete cases before any circuit was drawn. R14 to R23 come from the
-design review of the first circuit on transistors, and S4 from the work on this revision. Each is listed
-with the failing case, the fix that the design carries and the run or test that covers it. Figures come from
-the schematic netlists; the run that made each is named in the datasheet.
+design review of the first circuit on transistors, S4 from the work on the corners, and L1 to L3 from
+the drawn slice, whose hold and comparator every testbench now simulates as extracted. Each is listed
+with the failing case, the fix that the design carries and the run or test that covers it. Figures of R and S
+come from the schematic netlists and those of L from the extracted cells; the run that made each is named
+in the datasheet or the design note named.
 
 .. list-table::
    :header-rows: 1
@@ -218,9 +220,10 @@ the schematic netlists; the run that made each is named in the datasheet.
        to the two hold gates of stage 3 is about 5.5 mV, 1 LSB at that stage, and passes DRC, LVS, the
        decision row and the schematic ramp.
      - fails dnl and missing_codes after layout
-     - Not built yet. The ramp is to run at every corner with the extracted slice in place of a stage,
-       in both chains so that their gains still match.
-     - listed in signoff/pending as ``slice_extracted_ramp``
+     - Every testbench, the ramp at every corner and the sine at tt among them, simulates the extracted
+       hold and comparator in every stage of both chains. The imbalance that the case foresaw was found
+       (L2).
+     - hold and comparator configurations (drc, lvs, pex); every converter testbench
    * - S4
      - With the compare clocks of every stage held until the bit-6 deadline, a comparator that let go of
        its held gates reconnected them to N while its own followers were returning to rest, and the kick
@@ -231,3 +234,25 @@ the schematic netlists; the run that made each is named in the datasheet.
        it resets.
      - bench ``clockgen``, rows ``clock_compare_after_deadline``, ``clock_compare_before_hold``; bench
        ``chains_alternating``
+   * - L1
+     - The schematic carried no wiring on the hold gates. Extracted, they carry about 14 fF more (6.8 fF
+       between GP and GN, 5 fF to VSS), and the stage gain fell from 0.802 to 0.697 at tt and from 0.788
+       to 0.678 at ff.
+     - fails stage_gain
+     - GP and GN on opposite sides of the switch row (3.4 fF between them) and 175 fF hold capacitors;
+       0.806, 0.813 and 0.793 at tt, ss and ff (design note "Hold cell layout").
+     - hold configuration, row ``stage_gain``; bench ``holdstage``, row ``stage_gain``
+   * - L2
+     - RST coupled 0.90 fF to GP and 1.07 fF to GN, and the difference left an offset at every stage:
+       2.35 % of the signal at stages 3 and 4 of the alternating chain testbench at tt.
+     - fails replica_gain_alternating, then dnl
+     - A switch row that turns into itself under a half turn with GP and GN exchanged, and dummy
+       stubs that match the couplings to RST, VCMH and the inputs within 0.03 fF on the extracted cell.
+     - bench ``chains_alternating``; the coupling figures in the design note "Hold cell layout"
+   * - L3
+     - The 175 fF capacitors of L1 leave a memory of the previous sample: 0.67 % on the alternating
+       chain testbench at tt on the schematic, against 0.12 % at 100 fF.
+     - fails replica_gain_alternating
+     - Open. A faster follower needs current that the power row does not leave; listed in
+       signoff/pending with the figure of the sign-off run.
+     - bench ``chains_alternating``, row ``replica_gain_alternating``

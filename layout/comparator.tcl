@@ -306,7 +306,7 @@ mos m11 p 0 34.1 4 0.13 -1
 mos m9 p -6.4 34.1 4 0.13 -1
 mos m42 p 6.4 34.1 2 0.13 -1
 
-# gate tracks between the rows: CKB, LN, LP on metal2
+# gate tracks between the rows on metal2: CKB, LN, LP
 set t1 31.75
 set t2 32.35
 set t3 32.95
@@ -317,7 +317,7 @@ gatevia m16 1 -1.4 2 $t2
 gatevia m14 -1 -4.8 2 $t2
 gatevia m17 1 1.4 2 $t3
 gatevia m15 -1 4.8 2 $t3
-wire 2 0.3 -4.455 $t1 6.4 $t1
+wire 2 0.3 -5.3 $t1 6.4 $t1
 wire 2 0.3 -4.8 $t2 3.6 $t2
 wire 2 0.3 -3.6 $t3 4.8 $t3
 foreach m {m40 m10 m12 m13 m44 m45 m14 m15 m11 m9 m42} { pad $m 1 }
@@ -377,18 +377,20 @@ foreach s {-1 1} m {m12 m13} {
     gatevia $m -1 [expr {$s * 1.6}] 4 $ygate
 }
 
-# clock: CLK into XM9, XM10; CKB out to the channel; CK2 to the second tail
+# clock: CLK into XM9, XM10; CKB out to the channel; CK2 to the second tail. Both clock outputs
+# drop 1.7 um outside the LP and LN risers, and CK2 runs on past the axis under both
 gatevia m9 -1 -6.4 4 $ygate
 gatevia m10 -1 -4.2 4 26.05
 via 2 4 [outer m10] 28.0
 via 2 4 [inner m9] 34.8
-wire 4 0.3 [inner m9] 34.8 [outer m10] 34.8 [outer m10] 28.0
-via 2 4 [outer m10] $t1
+wire 4 0.3 [inner m9] 34.8 -5.3 34.8 -5.3 28.0 [outer m10] 28.0
+via 2 4 -5.3 $t1
 via 2 4 [outer m43] 30.1
 via 2 4 [inner m42] 34.8
-wire 4 0.3 [inner m42] 34.8 [outer m43] 34.8 [outer m43] 24.05
-via 3 4 [outer m43] 24.05
-wire 3 0.3 [outer m43] 24.05 0 24.05
+wire 4 0.3 [inner m42] 34.8 5.1 34.8 5.1 24.05
+wire 4 0.3 [outer m43] 30.1 5.1 30.1
+via 3 4 5.1 24.05
+wire 3 0.3 5.1 24.05 -4.4 24.05
 gatevia m40 -1 0 3 24.05
 
 # output stage: PMOS tops at 49.4, NMOS bottoms at 52.2, gates joined in between

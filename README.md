@@ -48,14 +48,15 @@ table has every bench.
 ## Sign-off
 
 The project is judged by `signoff`, a sign-off tool installed on the build machine (`signoff help` explains
-it). CI runs `signoff run signoff/adc.toml` on the whole configuration, and only a last line of
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+it). CI runs `signoff run` on each configuration: signoff/hold.toml and signoff/comparator.toml judge the
+drawn cells (DRC, LVS, extraction and one row each), and signoff/adc.toml the whole converter. Only a last
+line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
 ## Use
 
-On a machine with ngspice, xschem, signoff and the IHP SG13G2 kit under $PDK_ROOT, two commands do
-everything; each sets up what it needs (the Python environment in build/venv and the xschem netlists in
-build/xschem) on a fresh clone.
+On a machine with ngspice, xschem, Magic, signoff and the IHP SG13G2 kit under $PDK_ROOT, two commands do
+everything; each sets up what it needs (the Python environment in build/venv, the xschem netlists in
+build/xschem and the layouts in build/layout) on a fresh clone.
 
 The main job, the 256-sample ramp at the typical corner with its DNL and INL plot, written to
 build/linearity_tt.png (four chunks of about 960 s of processor time each in run C, so about 16 minutes
@@ -73,9 +74,10 @@ The tests (pytest of the measurements, then the whole sign-off, then the open it
 | Folder | Contents |
 |---|---|
 | cells/ | leaf xschem schematics: sampler, bootstrap, hold, dacbit, comparator, bias, vcm |
+| layout/ | Magic Tcl scripts of the drawn cells (hold, comparator), their shared drawing steps and the picture script |
 | netlist/ | SPICE above the leaves: front end, stages, clock input and generator, bit logic, top sap_adc |
 | benches/ | ngspice testbenches and the whole-converter runner |
 | measure/ | Python measurements with their pytest tests |
-| signoff/ | adc.toml, the locked limits adc.limits.toml, pending |
+| signoff/ | adc.toml, the locked limits adc.limits.toml, hold.toml and comparator.toml of the drawn cells, pending |
 | doc/ | datasheet, design review table, design notes, plots |
 | tests/ | cases/ (inputs written here) and faults/ (planted test bugs) |

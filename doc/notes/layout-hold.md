@@ -1,24 +1,22 @@
 # Hold cell layout
 
-layout/hold.tcl draws the cell in Magic from the kit's generators and wires it cell by cell; `make layout` writes build/layout/hold.gds. The cell is 31.9 by 39.6 um. The inputs leave at the top edge (INP on Metal5, INN on Metal4), RST, VCMH, VSS, OUTP and VDDA at the left edge, OUTN and IB at the right edge.
+layout/hold.tcl draws the cell in Magic from the kit's generators and wires it cell by cell; `make layout` writes build/layout/hold.gds and `make plots` the picture doc/layout_hold.png. The inputs leave at the top edge (INP on Metal5, INN on Metal4), RST, VCMH, VSS, OUTP and VDDA at the left edge, OUTN and IB at the right edge.
 
 ## Floorplan
 
 From the top down: the hold capacitors, the four switches, the two followers and the current sources.
 
-The hold capacitors are two units a side in one row A B B A, each unit 5.3 by 11.0 um, A on the positive side. Both sides share one centroid, and every unit sees the same neighbours on one side. The A plates are joined on Metal5 above the row and reach INP there. The two B plates are merged between the inner units and reach INN through a Metal5 tab, because Via4 must stay 0.81 um from the MIM (MIM.i). Each top plate drops on TopMetal1 below its unit to a via stack, GP onto a Metal4 line above the switches and GN onto a Metal4 line below them, so that the two held nodes meet only where one crosses the other.
+The hold capacitors are two units a side in one row A B B A, each unit 5.3 by 11.0 um, A on the positive side. Both sides share one centroid. The A plates are joined on Metal5 above the row and reach INP there. The two B plates are merged between the inner units and reach INN through a Metal5 tab, because Via4 must stay 0.81 um from the MIM (MIM.i). Each A plate carries a Metal5 strip beyond its outer edge, so that every top plate sees about as much Metal5 of its own bottom plate as the B plates do across their merged gap.
 
-The reset switches (M1, M4) sit at the outer ends of the switch row and the gate-to-gate switches (M8, M9) between them, each in its own p+ ring tied to VSS. Each held node leaves its columns on the side of its own line: GP from the tops of the columns and GN from the bottoms. RST joins the lower gate pads on one Metal2 line below the row, away from both held lines.
+The switch row turns into itself under a half turn with GP and GN exchanged. The reset switches (M1, M4) sit at its ends and the gate-to-gate switches (M8, M9) between them, each in its own p+ ring tied to VSS. GP runs on a Metal4 line above the row and leaves its columns from their tops, GN runs on a Metal4 line below and leaves from the bottoms. RST takes both gate pads of every switch onto one Metal2 line outside each held line, and leaves through the middle of the row and between the followers. VCMH runs on Metal4 along the middle of the row, over the columns of both held nodes alike. The GN drops from the B plates pass the upper RST line and GP on Metal5.
 
-The followers are mirror images about the vertical axis, each in its own n-well whose ring is tied to its sources on the output line. Their drains share one Metal3 line to VSS, which also takes the four switch rings.
-
-The current sources M3 and M6 are one generated row of 26 fingers of 3.125/0.5 um in one n-well on VDDA. The drains are assigned A B B A A B | B A A B B A, so the two sources share a centroid, and the end fingers are dummies whose gates are tied to the ring. The mirror diode M7 sits beside the row in its own ring.
+The followers are mirror images about the vertical axis, each in its own n-well whose ring is tied to its sources on the output line. Each gate line drops on Metal3 at the outer edge of the cell; GN carries a dummy riser up to the GP line, so both gates carry the same wire. The current sources M3 and M6 are one generated row of 26 fingers of 3.125/0.5 um in one n-well on VDDA, drains A B B A A B | B A A B B A, with a dummy finger at each end whose gate is tied to the ring. The mirror diode M7 sits beside the row in its own ring.
 
 ## Stage gain after extraction
 
-With the first wiring and the 100 fF capacitors of the schematic, the extracted cell gave a stage gain of 0.697 at tt and 0.678 at ff against 0.78, where the schematic gave 0.802 and 0.788 (holdstage testbench, signoff sim at each corner, extracted hold in both stages under test). The schematic carried no wiring on the follower gates. The extraction put 6.8 fF between GP and GN, which counts twice for a differential step, 5.2 fF from GP to VSS and 1.3 fF to VCMH. About half is in the devices and the capacitor row itself (the follower's gate fingers against its drains, the gate-to-gate switches' own columns, the fringe of adjacent top plates), the rest in the GP and GN lines, which ran side by side above the switches with their risers 0.31 um apart.
+With the first wiring and the 100 fF capacitors of the schematic, the extracted cell gave a stage gain of 0.697 at tt and 0.678 at ff against 0.78, where the schematic gave 0.802 and 0.788 (holdstage testbench, signoff sim at each corner, extracted hold). The schematic carried no wiring on the follower gates. The extraction put 6.8 fF between GP and GN, which counts twice for a differential step, 5.2 fF from GP to VSS and 1.3 fF to VCMH. About half is in the devices and the capacitor row itself (the follower's gate fingers against its drains, the gate-to-gate switches' own columns, the fringe of adjacent top plates), the rest in the GP and GN lines, which ran side by side above the switches with their risers 0.31 um apart.
 
-The fix has two parts. GP and GN now run on opposite sides of the switch row, which took the coupling between them from 6.8 to 3.6 fF, and the hold capacitor is 175 fF a side, close to the 200 fF of the plan. Each step below is the holdstage testbench at the corner named, extracted hold; the last row is also the hold configuration's own testbench (hold, signoff sim signoff/hold.toml).
+GP and GN now run on opposite sides of the switch row, which took the coupling between them from 6.8 to 3.4 fF, and the hold capacitor is 175 fF a side, close to the 200 fF of the plan. Each step below is the holdstage testbench at the corner named, extracted hold.
 
 | Hold capacitor and wiring | tt | ss | ff | GP to GN |
 |---|---|---|---|---|
@@ -29,9 +27,17 @@ The fix has two parts. GP and GN now run on opposite sides of the switch row, wh
 | 150 fF, units 0.8 um further apart | 0.786 | 0.795 | 0.772 | 3.4 fF |
 | 175 fF | 0.806 | 0.813 | 0.793 | 3.5 fF |
 
-The larger capacitor loads the previous follower more. At 175 fF the stage settles 0.334 % short at its compare edge at ss (0.131 % on the schematic), against 1 %. RST couples 0.86 fF to GP and 0.83 fF to GN, so its edges leave about 0.1 mV of difference on the held gates.
-
 The estimated route load on each follower output in the stage netlist is now 10 fF, for the route to the next hold and its CS units; the n-well and the wiring inside the cell, which the 25 fF estimate stood for, are in the extracted cell.
+
+## Offsets from the reset clock
+
+With the extracted hold in both chains, chains_alternating gave 2.35 % at tt against 0.3 % (0.124 % on the schematic), with |s| above |r| at stages 3 and 4 and below it elsewhere. Stages 3 and 4 hold the sample of the other sign at the compare edge, so an offset at each stage adds to one and subtracts from the other. The extraction had 0.90 fF from RST to GP and 1.07 fF to GN, because the RST line and its stubs ran below the switch row beside the GN risers. To find the share of each coupling, the schematic hold was given the extracted capacitors in groups (chains_alternating at tt, 100 fF): the RST pair alone gave 6.8 %, the couplings to VSS 0.40 %, those to the outputs and between the gates 0.10 %, and the RST, VCMH and input couplings with RST made equal 0.99 %.
+
+The fix is the half-turn symmetric switch row above, with a GP stub 2.95 um long over the upper RST line for what the GN drops take below, GP dummies on Metal5 across the VCMH line for the GN drops' crossings, and the wider Metal5 on the A plates for the input couplings. The extraction now gives 1.395 and 1.393 fF from RST, 1.849 and 1.860 fF from VCMH, and a net input coupling (own plate less the other side's) of 1.803 fF on GP and 1.777 fF on GN. GP still has 0.83 fF more to VSS than GN (6.35 against 5.52 fF), from the longer GP wiring around the row.
+
+## Alternating input with 175 fF
+
+The larger capacitor costs accuracy on an alternating input. On the schematic, with the route load of 10 fF, chains_alternating at tt gave 0.668 % at 175 fF, and 0.459 % with the gate-to-gate switches at 6 um, against 0.124 % at 100 fF with the 25 fF estimate. The error grows along the chain (|s| short of |r| by 0.14 % at stage 1 and 0.50 % at stage 6), so it is a memory of the previous sample, and it grows with the hold capacitor and with the switches' resistance; these runs do not isolate its path. With the extracted cell, RST balanced and the other couplings not yet balanced, the testbench gave 1.87 % at tt (schematic comparator) and 2.70 % at ss (extracted comparator). At 100 fF with the symmetric row it gave 1.05 % at tt, and the hold testbench gave a stage gain of 0.730 at tt and 0.710 at ff. None of the capacitors tried meets both the stage gain and the alternating row with the followers' present current, and the power row (6.86 mW against 7 mW) leaves no current to add, so the alternating row is listed in signoff/pending with its figure from the sign-off run.
 
 ## Failures met
 
