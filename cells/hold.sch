@@ -6,9 +6,9 @@ S {}
 E {}
 T {hold, P side} 60 -160 0 0 0.3 0.3 {}
 T {hold, N side} 60 240 0 0 0.3 0.3 {}
-T {175 fF as two 5.3 x 11 um units in one A B B A row:
-the drawn gate wiring takes about 14 fF off the share, and
-the extracted stage keeps 0.79 at ff, kT/C 0.15 mV} 20 50 0 0 0.2 0.2 {}
+T {100 fF as two 4.08 x 8.16 um units in one A B B A row:
+the next stage's load sets the settling; share 0.84,
+kT/C 0.2 mV. The drawn gate wiring takes the share lower} 20 50 0 0 0.2 0.2 {}
 T {4 um as two fingers around one drain: the gate-to-gate
 switches carry the differential current, so the clamps
 hold the common mode. 6 um left the gain at 0.778 at ff} 240 50 0 0 0.2 0.2 {}
@@ -26,7 +26,7 @@ T {2 x 3 um between the gates, two fingers each, mirrored
 so that both gates carry the same junction. The next
 sample's current through the hold capacitors is
 differential and sees a third of the clamps' resistance} 1080 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 0 0 0 {name=C1 model=cap_cmim w=5.3u l=11.0u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 0 0 0 {name=C1 model=cap_cmim w=4.08u l=8.16u m=2 spiceprefix=X}
 C {lab_pin.sym} 100 -30 0 0 {name=l1 lab=GP}
 C {lab_pin.sym} 100 30 0 0 {name=l2 lab=INP}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -57,7 +57,7 @@ C {lab_pin.sym} 920 -30 0 1 {name=l15 lab=VDDA}
 C {lab_pin.sym} 880 0 0 0 {name=l16 lab=IB}
 C {lab_pin.sym} 920 30 0 1 {name=l17 lab=IB}
 C {lab_pin.sym} 920 0 0 1 {name=l18 lab=VDDA}
-C {sg13g2_pr/cap_cmim.sym} 100 400 0 0 {name=C2 model=cap_cmim w=5.3u l=11.0u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 400 0 0 {name=C2 model=cap_cmim w=4.08u l=8.16u m=2 spiceprefix=X}
 C {lab_pin.sym} 100 370 0 0 {name=l21 lab=GN}
 C {lab_pin.sym} 100 430 0 0 {name=l22 lab=INN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=M4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X

@@ -3,7 +3,7 @@ Design review
 
 Findings R1 to R13 and the later cases S1 to S3 come from the design review of the plan, written from
 the specification and the plan with concrete cases before any circuit was drawn. R14 to R23 come from the
-design review of the first circuit on transistors, S4 from the work on the corners, and L1 to L3 from
+design review of the first circuit on transistors, S4 from the work on the corners, and L1 to L4 from
 the drawn slice, whose hold and comparator every testbench now simulates as extracted. Each is listed
 with the failing case, the fix that the design carries and the run or test that covers it. Figures of R and S
 come from the schematic netlists and those of L from the extracted cells; the run that made each is named
@@ -256,3 +256,11 @@ in the datasheet or the design note named.
      - Open. A faster follower needs current that the power row does not leave; listed in
        signoff/pending with the figure of the sign-off run.
      - bench ``chains_alternating``, row ``replica_gain_alternating``
+   * - L4
+     - The comparator's latch clocks dropped beside the LP and LN risers, one on each side, and left a
+       systematic offset of -0.66, -0.24 and -1.15 mV at tt, ss and ff (about one LSB at N of stage 6
+       at ff): the ramp lost 26 codes at ff.
+     - fails missing_codes, dnl and inl
+     - Both clock outputs 1.5 um further out and CK2 under both risers; 0.18, 0.16 and 0.37 mV
+       (design note "Comparator layout").
+     - bench ``ramp``; bench ``offset`` without mismatch

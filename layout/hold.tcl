@@ -3,8 +3,8 @@ load hold
 
 # hold capacitors
 # one row A B B A of two units a side, A on the positive side, so both sides share one centroid
-set cw 5.3
-set cl 11.0
+set cw 4.08
+set cl 8.16
 set pitch [expr {$cw + 2.3}]
 set xa [expr {1.5 * $pitch}]
 set xb [expr {0.5 * $pitch}]
@@ -113,7 +113,7 @@ foreach d {m1 m4} {
 wire 4 0.3 $left $ysw $right $ysw
 
 # the GN drops cross the VCMH line on Metal5; two GP stubs cross it alike
-foreach x {-9.0 9.0} {
+foreach x [list [expr {1.0 - $xa}] [expr {$xa - 1.0}]] {
     via 4 5 $x $ygp
     wire 5 0.3 $x $ygp $x [expr {$ysw - 0.35}]
 }

@@ -44,12 +44,11 @@ xcs_n NN SOUTP unit32
 xmr_p NP RSTN VCMC VSS sg13_lv_nmos w=3u l=0.13u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xmr_n NN RSTN VCMC VSS sg13_lv_nmos w=3u l=0.13u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
-* estimated routes between the cells: each follower output to the next hold and its CS units, N
-* from the CS and dac units to the comparator; the wiring inside hold and comparator is extracted
-xw_sp SOUTP VSS cparasitic c=10f
-xw_sn SOUTN VSS cparasitic c=10f
-xw_rp ROUTP VSS cparasitic c=10f
-xw_rn ROUTN VSS cparasitic c=10f
+* estimated wiring: followers' n-wells and routes, comparator nodes
+xw_sp SOUTP VSS cparasitic c=25f
+xw_sn SOUTN VSS cparasitic c=25f
+xw_rp ROUTP VSS cparasitic c=25f
+xw_rn ROUTN VSS cparasitic c=25f
 xw_np NP VSS cparasitic c=5f
 xw_nn NN VSS cparasitic c=5f
 .ends stage_core
