@@ -1,6 +1,5 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
-PYTHON_EXE ?= python3
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
 CELLS := bootstrap sampler hold dacbit comparator bias vcm
@@ -19,7 +18,7 @@ setup: $(VENV)
 
 $(VENV):
 	python3 -m venv build/venv
-	build/venv/bin/pip install -q --disable-pip-version-check numpy pytest matplotlib
+	build/venv/bin/pip install -q --disable-pip-version-check numpy pytest matplotlib klayout
 	touch $@
 
 netlists: $(CELLS:%=build/xschem/%.spice)
@@ -33,15 +32,16 @@ build/xschem/%.spice: cells/%.sch
 layout: $(DRAWN:%=build/layout/%.gds)
 
 # magic writes the generated devices' cells beside the script's working folder, so it runs in build/layout
-build/layout/%.gds: layout/%.tcl layout/place.tcl
+# the scripts post-process their GDS with KLayout from the project's environment and end by saying so
+build/layout/%.gds: layout/%.tcl layout/place.tcl $(VENV)
 	@mkdir -p build/layout
-	cd build/layout && $(MAGIC) ../../$< > $*.log 2>&1 < /dev/null
-	@test -s $@
+	cd build/layout && PYTHON_EXE=$(CURDIR)/build/venv/bin/python $(MAGIC) ../../$< > $*.log 2>&1 < /dev/null
+	@grep -q '^layout written' build/layout/$*.log || { tail -5 build/layout/$*.log; rm -f $@; exit 1; }
 	@grep 'magic drc errors' build/layout/$*.log
 
 # the drawn cells' pictures in doc/ are generated here and committed
 plots: layout
-	for c in $(DRAWN); do $(PYTHON_EXE) layout/plot.py build/layout/$$c.gds doc/layout_$$c.png; done
+	for c in $(DRAWN); do build/venv/bin/python layout/plot.py build/layout/$$c.gds doc/layout_$$c.png; done
 
 test: setup netlists
 	python3 -m pytest -q measure tests

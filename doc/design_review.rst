@@ -4,7 +4,7 @@ Design review
 Findings R1 to R13 and the later cases S1 to S3 come from the design review of the plan, written from
 the specification and the plan with concrete cases before any circuit was drawn. R14 to R23 come from the
 design review of the first circuit on transistors, S4 from the work on the corners, and L1 to L4 from
-the drawn slice, whose hold and comparator every testbench now simulates as extracted. Each is listed
+the drawn slice and a sign-off run with its hold and comparator extracted in every stage. Each is listed
 with the failing case, the fix that the design carries and the run or test that covers it. Figures of R and S
 come from the schematic netlists and those of L from the extracted cells; the run that made each is named
 in the datasheet or the design note named.
@@ -220,10 +220,12 @@ in the datasheet or the design note named.
        to the two hold gates of stage 3 is about 5.5 mV, 1 LSB at that stage, and passes DRC, LVS, the
        decision row and the schematic ramp.
      - fails dnl and missing_codes after layout
-     - Every testbench, the ramp at every corner and the sine at tt among them, simulates the extracted
-       hold and comparator in every stage of both chains. The imbalance that the case foresaw was found
-       (L2).
-     - hold and comparator configurations (drc, lvs, pex); every converter testbench
+     - One whole sign-off run simulated the extracted hold and comparator in every stage of both chains,
+       the ramp at every corner and the sine at tt among them, and found the imbalance that the case
+       foresaw (L2) and the comparator's (L4). The converter still runs on the schematics, because the
+       extracted slice misses rows (L1, L3).
+     - hold and comparator configurations (drc, lvs, pex); listed in signoff/pending as
+       ``slice_extracted_ramp``
    * - S4
      - With the compare clocks of every stage held until the bit-6 deadline, a comparator that let go of
        its held gates reconnected them to N while its own followers were returning to rest, and the kick
@@ -239,9 +241,10 @@ in the datasheet or the design note named.
        between GP and GN, 5 fF to VSS), and the stage gain fell from 0.802 to 0.697 at tt and from 0.788
        to 0.678 at ff.
      - fails stage_gain
-     - GP and GN on opposite sides of the switch row (3.4 fF between them) and 175 fF hold capacitors;
-       0.806, 0.813 and 0.793 at tt, ss and ff (design note "Hold cell layout").
-     - hold configuration, row ``stage_gain``; bench ``holdstage``, row ``stage_gain``
+     - Open. GP and GN on opposite sides of the switch row took their coupling to 3.4 fF; 175 fF hold
+       capacitors gave 0.806, 0.813 and 0.793 at tt, ss and ff but cost L3, so the drawn cell keeps
+       100 fF (0.726 at tt, 0.706 at ff) and the converter its schematic (design note "Hold cell layout").
+     - hold configuration, row ``stage_gain`` (listed in signoff/pending)
    * - L2
      - RST coupled 0.90 fF to GP and 1.07 fF to GN, and the difference left an offset at every stage:
        2.35 % of the signal at stages 3 and 4 of the alternating chain testbench at tt.
@@ -253,8 +256,8 @@ in the datasheet or the design note named.
      - The 175 fF capacitors of L1 leave a memory of the previous sample: 0.67 % on the alternating
        chain testbench at tt on the schematic, against 0.12 % at 100 fF.
      - fails replica_gain_alternating
-     - Open. A faster follower needs current that the power row does not leave; listed in
-       signoff/pending with the figure of the sign-off run.
+     - Open. A faster follower needs current that the power row does not leave; the figures of the
+       run with the extracted slice are listed in signoff/pending (``slice_extracted_ramp``).
      - bench ``chains_alternating``, row ``replica_gain_alternating``
    * - L4
      - The comparator's latch clocks dropped beside the LP and LN risers, one on each side, and left a

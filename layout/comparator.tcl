@@ -508,4 +508,5 @@ port_label OUTN 3 [outer m31] 54.85 8
 drc_report
 gds write comparator.gds
 extblock comparator.gds [concat [bb r1] [bb r2]]
+puts "layout written"
 quit -noprompt

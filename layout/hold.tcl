@@ -256,4 +256,5 @@ port_label VSS 3 $left $yvss 2
 
 drc_report
 gds write hold.gds
+puts "layout written"
 quit -noprompt

@@ -6,7 +6,7 @@ layout/hold.tcl draws the cell in Magic from the kit's generators and wires it c
 
 From the top down: the hold capacitors, the four switches, the two followers and the current sources.
 
-The hold capacitors are two units a side in one row A B B A, each unit 5.3 by 11.0 um, A on the positive side. Both sides share one centroid. The A plates are joined on Metal5 above the row and reach INP there. The two B plates are merged between the inner units and reach INN through a Metal5 tab, because Via4 must stay 0.81 um from the MIM (MIM.i). Each A plate carries a Metal5 strip beyond its outer edge, so that every top plate sees about as much Metal5 of its own bottom plate as the B plates do across their merged gap.
+The hold capacitors are two units a side in one row A B B A, each unit 4.08 by 8.16 um (100 fF a side), A on the positive side. Both sides share one centroid. The A plates are joined on Metal5 above the row and reach INP there. The two B plates are merged between the inner units and reach INN through a Metal5 tab, because Via4 must stay 0.81 um from the MIM (MIM.i). Each A plate carries a Metal5 strip beyond its outer edge, so that every top plate sees about as much Metal5 of its own bottom plate as the B plates do across their merged gap.
 
 The switch row turns into itself under a half turn with GP and GN exchanged. The reset switches (M1, M4) sit at its ends and the gate-to-gate switches (M8, M9) between them, each in its own p+ ring tied to VSS. GP runs on a Metal4 line above the row and leaves its columns from their tops, GN runs on a Metal4 line below and leaves from the bottoms. RST takes both gate pads of every switch onto one Metal2 line outside each held line, and leaves through the middle of the row and between the followers. VCMH runs on Metal4 along the middle of the row, over the columns of both held nodes alike. The GN drops from the B plates pass the upper RST line and GP on Metal5.
 
@@ -16,7 +16,7 @@ The followers are mirror images about the vertical axis, each in its own n-well 
 
 With the first wiring and the 100 fF capacitors of the schematic, the extracted cell gave a stage gain of 0.697 at tt and 0.678 at ff against 0.78, where the schematic gave 0.802 and 0.788 (holdstage testbench, signoff sim at each corner, extracted hold). The schematic carried no wiring on the follower gates. The extraction put 6.8 fF between GP and GN, which counts twice for a differential step, 5.2 fF from GP to VSS and 1.3 fF to VCMH. About half is in the devices and the capacitor row itself (the follower's gate fingers against its drains, the gate-to-gate switches' own columns, the fringe of adjacent top plates), the rest in the GP and GN lines, which ran side by side above the switches with their risers 0.31 um apart.
 
-GP and GN now run on opposite sides of the switch row, which took the coupling between them from 6.8 to 3.4 fF, and the hold capacitor is 175 fF a side, close to the 200 fF of the plan. Each step below is the holdstage testbench at the corner named, extracted hold.
+GP and GN now run on opposite sides of the switch row, which took the coupling between them from 6.8 to 3.4 fF. A hold capacitor of 175 fF a side, close to the 200 fF of the plan, restores the stage gain, but it costs the alternating input (below). Each step below is the holdstage testbench at the corner named, extracted hold.
 
 | Hold capacitor and wiring | tt | ss | ff | GP to GN |
 |---|---|---|---|---|
@@ -27,17 +27,21 @@ GP and GN now run on opposite sides of the switch row, which took the coupling b
 | 150 fF, units 0.8 um further apart | 0.786 | 0.795 | 0.772 | 3.4 fF |
 | 175 fF | 0.806 | 0.813 | 0.793 | 3.5 fF |
 
-The estimated route load on each follower output in the stage netlist is now 10 fF, for the route to the next hold and its CS units; the n-well and the wiring inside the cell, which the 25 fF estimate stood for, are in the extracted cell.
+The drawn cell is kept at 100 fF, as the schematic is, and gives 0.726 at tt and 0.706 at ff in its own configuration (hold testbench), listed in signoff/pending. With the extracted cell in the converter, the 25 fF estimate on each follower output in the stage netlist, which stands for the follower's n-well and routes, was cut to 10 fF for the route to the next hold and its CS units alone.
 
 ## Offsets from the reset clock
 
 With the extracted hold in both chains, chains_alternating gave 2.35 % at tt against 0.3 % (0.124 % on the schematic), with |s| above |r| at stages 3 and 4 and below it elsewhere. Stages 3 and 4 hold the sample of the other sign at the compare edge, so an offset at each stage adds to one and subtracts from the other. The extraction had 0.90 fF from RST to GP and 1.07 fF to GN, because the RST line and its stubs ran below the switch row beside the GN risers. To find the share of each coupling, the schematic hold was given the extracted capacitors in groups (chains_alternating at tt, 100 fF): the RST pair alone gave 6.8 %, the couplings to VSS 0.40 %, those to the outputs and between the gates 0.10 %, and the RST, VCMH and input couplings with RST made equal 0.99 %.
 
-The fix is the half-turn symmetric switch row above, with a GP stub 2.95 um long over the upper RST line for what the GN drops take below, GP dummies on Metal5 across the VCMH line for the GN drops' crossings, and the wider Metal5 on the A plates for the input couplings. The extraction now gives 1.395 and 1.393 fF from RST, 1.849 and 1.860 fF from VCMH, and a net input coupling (own plate less the other side's) of 1.803 fF on GP and 1.777 fF on GN. GP still has 0.83 fF more to VSS than GN (6.35 against 5.52 fF), from the longer GP wiring around the row.
+The fix is the half-turn symmetric switch row above, with a GP stub 2.95 um long over the upper RST line for what the GN drops take below, GP dummies on Metal5 across the VCMH line for the GN drops' crossings, and the wider Metal5 on the A plates for the input couplings. The extraction of the drawn cell (100 fF) now gives 1.401 and 1.394 fF from RST to GP and GN, 1.775 and 1.782 fF from VCMH, and a net input coupling (own plate less the other side's) of 1.414 fF on GP and 1.389 fF on GN. GP still has 0.76 fF more to VSS than GN (5.69 against 4.93 fF), from the longer GP wiring around the row.
 
 ## Alternating input with 175 fF
 
-The larger capacitor costs accuracy on an alternating input. On the schematic, with the route load of 10 fF, chains_alternating at tt gave 0.668 % at 175 fF, and 0.459 % with the gate-to-gate switches at 6 um, against 0.124 % at 100 fF with the 25 fF estimate. The error grows along the chain (|s| short of |r| by 0.14 % at stage 1 and 0.50 % at stage 6), so it is a memory of the previous sample, and it grows with the hold capacitor and with the switches' resistance; these runs do not isolate its path. With the extracted cell, RST balanced and the other couplings not yet balanced, the testbench gave 1.87 % at tt (schematic comparator) and 2.70 % at ss (extracted comparator). At 100 fF with the symmetric row it gave 1.05 % at tt, and the hold testbench gave a stage gain of 0.730 at tt and 0.710 at ff. None of the capacitors tried meets both the stage gain and the alternating row with the followers' present current, and the power row (6.86 mW against 7 mW) leaves no current to add, so the alternating row is listed in signoff/pending with its figure from the sign-off run.
+The larger capacitor costs accuracy on an alternating input. On the schematic, with the route load of 10 fF, chains_alternating at tt gave 0.668 % at 175 fF, and 0.459 % with the gate-to-gate switches at 6 um, against 0.124 % at 100 fF with the 25 fF estimate. The error grows along the chain (|s| short of |r| by 0.14 % at stage 1 and 0.50 % at stage 6), so it is a memory of the previous sample, and it grows with the hold capacitor and with the switches' resistance; these runs do not isolate its path. With the extracted cell, RST balanced and the other couplings not yet balanced, the testbench gave 1.87 % at tt (schematic comparator) and 2.70 % at ss (extracted comparator). At 100 fF with the symmetric row it gave 1.05 % at tt, and the hold testbench gave a stage gain of 0.730 at tt and 0.710 at ff. None of the capacitors tried meets both the stage gain and the alternating row with the followers' present current, and the power row (6.86 mW against 7 mW) leaves no current to add, so the drawn cell stays at 100 fF and the figures of the run below stand in slice_extracted_ramp in signoff/pending.
+
+## Converter with the extracted slice
+
+A whole sign-off run on the work tree with the extracted hold (175 fF, balanced as above) and comparator (after the change in the design note "Comparator layout") in every stage of both chains gave, against the schematic's run: DNL 0.494 LSB at tt, INL 0.438, 1.185 and 0.538 LSB with one missing code at ss, 1 LSB of code error on the 121 MHz sine, the chains 0.349 % at ss and 1.68 to 2.60 % on the alternating input, an offset sigma of 2.13 mV (1.83 mV on the schematic), the late step of stage 2 0.566 LSB at ff -40 C, and one hold error at every corner of comparator_hold. comparator_op and comparator_overdrive could not run, because they probe devices by their schematic names, which extraction renumbers. The converter's testbenches therefore keep the schematics of hold and comparator for now, and slice_extracted_ramp in signoff/pending carries these figures. One converted ramp sample cost 19.0 s of processor time at tt and 18.8 s at ff in that run (15.0 and 14.0 s on the schematic in the CI run of the previous revision), with the machine loaded by other simulations.
 
 ## Failures met
 
