@@ -21,29 +21,32 @@ switches, capacitors and followers as the sample and shares its gain.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| DNL, 256-sample ramp, tt | 0.25 LSB | 0.5 LSB | run C, ramp, tt |
-| INL, tt / ss / ff | 0.25 / 0.44 / 0.25 LSB | 1 LSB | run C, ramp, each corner |
-| missing codes, tt / ss / ff | 0 / 0 / 0 | 0 | run C, ramp, each corner |
-| code error, 121 MHz sine, tt | 1 LSB | 1 LSB | run C, dynamic, tt |
-| aperture delay, tt | 0.465 ns | 0 to 0.5 ns | run C, dynamic, tt |
-| power at 250 MS/s, tt | 6.86 mW | 7 mW | run C, dynamic, tt |
-| comparator decision at 5 mV, ss, -40 C / 105 C | 0.363 / 0.407 ns | 1 ns | run C, comparator |
-| comparator offset sigma, 30 samples, tt | 1.83 mV | 2 mV | run C, offset |
-| PD release to settled code, tt / ss / ff | 41 / 41 / 33 ns | 200 ns | run C, wake |
-| power-down current, tt | 2.58 uA | 2 uA (stretch) | run C, sleep |
+| DNL, 256-sample ramp, tt | 0.25 LSB | 0.5 LSB | run F, ramp, tt |
+| INL, tt / ss / ff | 0.25 / 0.44 / 0.25 LSB | 1 LSB | run F, ramp, each corner |
+| missing codes, tt / ss / ff | 0 / 0 / 0 | 0 | run F, ramp, each corner |
+| code error, 121 MHz sine, tt | 1 LSB | 1 LSB | run F, dynamic, tt |
+| aperture delay, tt | 0.465 ns | 0 to 0.5 ns | run F, dynamic, tt |
+| power at 250 MS/s, tt | 6.70 mW | 7 mW | run F, dynamic, tt |
+| comparator decision at 5 mV, ss, -40 C / 105 C, schematic | 0.363 / 0.407 ns | 1 ns | run F, comparator |
+| the same, extracted comparator | 0.378 / 0.427 ns | 1 ns | run F, comparator configuration |
+| hold stage gain, extracted hold, tt / ff | 0.726 / 0.706 | 0.78 (not met) | run F, hold configuration |
+| comparator offset sigma, 30 samples, tt | 1.83 mV | 2 mV | run F, offset |
+| PD release to settled code, tt / ss / ff | 41 / 41 / 33 ns | 200 ns | run F, wake |
+| power-down current, tt | 2.58 uA | 2 uA (stretch) | run F, sleep |
 
-Every figure is from the schematic (xschem netlists of the leaf cells with junction areas and estimated wire
-loads, SPICE above them) simulated in ngspice 45 with the kit's PSP models; nothing is drawn or extracted
-yet. Run C is the CI run (`.ci/run`) of 21 December 2026 on a clean clone of the circuits and benches of
-this revision, with an empty HOME, on 8 cores; it ended SIGNOFF OPEN. doc/datasheet.md has the full set,
-and signoff/pending, which CI prints, lists the rows not met (comparator noise, the late step through the
-preamplifier at ss, the order of the late selects on ties) and the parts not built yet.
+Every figure of the converter is from the schematic (xschem netlists of the leaf cells with junction areas
+and estimated wire loads, SPICE above them) simulated in ngspice 45 with the kit's PSP models. The hold and
+comparator cells are drawn in Magic, pass the kit's DRC and LVS, and their own rows run on their extracted
+layouts (the decision row above; the hold's stage gain of 0.706 at ff, extracted, is not met yet). A sign-off
+run with the extracted slice in every stage missed several rows, so the converter's testbenches keep the
+schematics for now (doc/datasheet.md, section Drawn cells). Run F is the CI run (`.ci/run`) of 22 December
+2026 on a clean clone of this revision, with an empty HOME, on 8 cores; it ended SIGNOFF OPEN. doc/datasheet.md
+has the full set, and signoff/pending, which CI prints, lists the rows not met and the parts not built yet.
 
-Run C took 43 minutes (2,572 s) on 8 cores, within the aim of 45: 2,483 s of wall time for the
-specification's simulations and 72 s for the two planted faults. Its 24,665 s of processor time would take
-about 103 minutes on 4 cores. The ramp and the wake-up runs are 69 % of the processor time, and one
-converted sample of the ramp costs 14 to 19 s of processor time, pre-roll included; the datasheet's cost
-table has every bench.
+Run F took 37 minutes (2,244 s) on 8 cores, within the aim of 45, the drawn cells' configurations and the
+three planted faults included. Its 21,415 s of processor time would take about 90 minutes on 4 cores. The
+ramp and the wake-up runs are 69 % of the processor time, and one converted sample of the ramp costs 12 to
+17 s of processor time, pre-roll included; the datasheet's cost table has every bench.
 
 ## Sign-off
 
@@ -59,7 +62,7 @@ everything; each sets up what it needs (the Python environment in build/venv, th
 build/xschem and the layouts in build/layout) on a fresh clone.
 
 The main job, the 256-sample ramp at the typical corner with its DNL and INL plot, written to
-build/linearity_tt.png (four chunks of about 960 s of processor time each in run C, so about 16 minutes
+build/linearity_tt.png (four chunks of about 830 s of processor time each in run F, so about 14 minutes
 with four free cores):
 
     make ramp

@@ -2,7 +2,7 @@
 
 sap_adc is a 6-bit, 250 MS/s successive-approximation pipelined converter in IHP SG13G2, built on the 1.2 V MOS devices for the eye monitor of a PAM4 receiver. Six track-and-hold stages pass each sample down an analog shift register, one stage per clock phase. Every stage owns one comparator and one capacitor DAC, and the DAC of stage k is set by the k - 1 bits already decided. A replica chain of the same cells, clocked alike and fed the reference, drives every DAC, so each threshold has the same gain as the sample it is compared with.
 
-Every figure below comes from the schematic: xschem netlists of the leaf cells with junction areas and estimated wire loads, and SPICE above them, simulated in ngspice 45 with the kit's PSP models. Nothing is drawn or extracted yet. The figures are from run C, the CI run (`.ci/run`) of 21 December 2026 on a clean clone of the circuits and benches of this revision, with an empty HOME, on 8 cores; it ended SIGNOFF OPEN, with every failing row on signoff/pending, in 2,572 s. An earlier whole sign-off run of the same circuits on the work tree gave the same value for every row, except that its late-step testbench had no operating point at ff -40 C (design note "Late-step testbench without an operating point at ff -40 C"). The bench and corner of each figure are named. Rows not met are listed in signoff/pending, which CI prints.
+The converter's figures below come from the schematic: xschem netlists of the leaf cells with junction areas and estimated wire loads, and SPICE above them, simulated in ngspice 45 with the kit's PSP models. The hold and comparator cells are drawn in Magic (layout/), and their own figures come from their extracted layouts (section Drawn cells); the converter's testbenches keep the schematics of both until the extracted slice meets its rows, and the one whole sign-off run with the extracted slice is summarised in that section. The figures are from run F, the CI run (`.ci/run`) of 22 December 2026 on a clean clone of this revision, with an empty HOME, on 8 cores; it ended SIGNOFF OPEN, with every failing row on signoff/pending, in 2,244 s. The bench and corner of each figure are named. Rows not met are listed in signoff/pending, which CI prints.
 
 ## Ports
 
@@ -26,7 +26,7 @@ Every figure below comes from the schematic: xschem netlists of the leaf cells w
 
 Rows with a temperature list also run their corner at -40 C and 105 C; the clock rows run every corner at -40, 27 and 105 C.
 
-## Conversion (run C)
+## Conversion (run F, schematic)
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -37,14 +37,14 @@ Rows with a temperature list also run their corner at -40 C and 105 C; the clock
 | first measured code of each chunk | 0 LSB | 1 LSB | 0 LSB | 1 LSB | ramp |
 | largest code error, 121.1 MHz sine, 64 samples | 1 LSB | | | 1 LSB at tt | dynamic |
 | aperture delay, fitted to the sine | 0.465 ns | | | 0 to 0.5 ns | dynamic |
-| power, converting the sine | 6.86 mW | | | 7 mW at tt | dynamic |
+| power, converting the sine | 6.70 mW | | | 7 mW at tt | dynamic |
 | tie cases breaking the tie rule | 0 | 0 | | 0 | tie |
 
-The ramp has 256 samples at half steps, (n + 1/2) FS/256, in four chunks of 64, each starting awake with three samples of pre-roll. Four samples fall in each code, so DNL and INL are resolved to 0.25 LSB. Codes are read half a period after each rising CLK edge, four cycles after their sample. The sine record has 64 samples of 31 input cycles (121.1 MHz) in two chunks. The plot below is drawn by benches/plot_linearity.py from the typical ramp codes of run C (a generated file).
+The ramp has 256 samples at half steps, (n + 1/2) FS/256, in four chunks of 64, each starting awake with three samples of pre-roll. Four samples fall in each code, so DNL and INL are resolved to 0.25 LSB. Codes are read half a period after each rising CLK edge, four cycles after their sample. The sine record has 64 samples of 31 input cycles (121.1 MHz) in two chunks. The plot below is drawn by benches/plot_linearity.py from the typical ramp codes of run C, the CI run of the previous revision (a generated file).
 
 ![DNL and INL of the 256-sample ramp at tt](linearity_tt.png)
 
-## Comparator (run C)
+## Comparator (run F, schematic)
 
 | Figure | Value | Limit | Bench |
 |---|---|---|---|
@@ -65,30 +65,30 @@ Decision time against overdrive in the chain bench (comparator_overdrive), compa
 
 Offset is specified at the comparator's node N. Referred to the converter input, the stage-6 comparator's offset is about 1.3 LSB sigma, so the converter needs the offset trim that is planned (comparator_trim in signoff/pending).
 
-## Track, hold and chains (run C)
+## Track, hold and chains (run F, schematic)
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
-| stage gain | 0.802 | 0.810 | 0.788 | 0.78 or more | holdstage |
-| settling short of final at the compare edge | 0.032 % | 0.131 % | 0.055 % | 1 % | holdstage |
-| follower headroom | 438 mV | 268 mV | 625 mV | 200 mV or more | holdstage |
-| signal to replica gain difference, stages 2 to 6 | 0.019 % | 0.145 % | 0.028 % | 0.3 % | chains |
-| the same, input changing sign every sample | 0.122 % | 0.179 % | 0.101 % | 0.3 % | chains_alternating |
-| late bit's weight error at N of stage 3 | 0.0007 LSB | 0.0088 LSB | 0.0030 LSB | 0.1 LSB | latebit |
+| stage gain | 0.803 | 0.810 | 0.789 | 0.78 or more | holdstage |
+| settling short of final at the compare edge | 0.029 % | 0.127 % | 0.054 % | 1 % | holdstage |
+| follower headroom | 441 mV | 270 mV | 630 mV | 200 mV or more | holdstage |
+| signal to replica gain difference, stages 2 to 6 | 0.023 % | 0.158 % | 0.032 % | 0.3 % | chains |
+| the same, input changing sign every sample | 0.141 % | 0.223 % | 0.113 % | 0.3 % | chains_alternating |
+| late bit's weight error at N of stage 3 | 0.0012 LSB | 0.0070 LSB | 0.0020 LSB | 0.1 LSB | latebit |
 | largest voltage across a sampler or bootstrap device, ff -40 C and 105 C | | | 1.60 V, 1.54 V | 1.65 V | sampler |
-| threshold spread of stage 6 from its followers and DAC, 20 mismatch samples | 0.147 LSB | | | 0.25 LSB | stage_mismatch |
+| threshold spread of stage 6 from its followers and DAC, 20 mismatch samples | 0.151 LSB | | | 0.25 LSB | stage_mismatch |
 | the same with the comparator's offset, referred to the input | 0.37 LSB | | | 1 LSB | stage_mismatch |
 
 Late step of stage 2, ss and ff at -40 C and 105 C:
 
 | Figure | ss -40 C | ss 105 C | ff -40 C | ff 105 C | Limit |
 |---|---|---|---|---|---|
-| N of stage 2 at its compare edge against settled | 0.073 LSB | 0.087 LSB | 0.110 LSB | 0.102 LSB | 0.25 LSB |
-| preamplifier of comparator 2, referred to N | 0.596 LSB | 0.685 LSB | 0.041 LSB | 0.081 LSB | 0.25 LSB (not met at ss) |
-| hold switches open before stage 2's hold gates move | 0.029 ns | 2.29 ns | 0.020 ns | 0.021 ns | 0 or more |
-| tie samples with a select out of order | 2 | 2 | 1 | 2 | 0 (not met) |
+| N of stage 2 at its compare edge against settled | 0.076 LSB | 0.089 LSB | 0.110 LSB | 0.102 LSB | 0.25 LSB |
+| preamplifier of comparator 2, referred to N | 0.594 LSB | 0.693 LSB | 0.042 LSB | 0.081 LSB | 0.25 LSB (not met at ss) |
+| hold switches open before stage 2's hold gates move | 0.029 ns | 2.30 ns | 0.020 ns | 0.021 ns | 0 or more |
+| tie samples with a select out of order | 2 | 3 | 1 | 2 | 0 (not met) |
 
-## Bias, references and wake-up (run C)
+## Bias, references and wake-up (run F, schematic)
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -97,14 +97,14 @@ Late step of stage 2, ss and ff at -40 C and 105 C:
 | mean bias line current | 5.09 uA | 4.43 uA | 5.84 uA | 2.5 to 10 uA | bias |
 | VCMH | 0.174 V | 0.156 V | 0.191 V | 0.146 to 0.2 V | bias |
 | VCMC | 0.199 V | 0.179 V | 0.219 V | 0.17 to 0.23 V | bias |
-| both VCM levels within 1 % after PD release | 53.9 ns | 71.9 ns | 48.6 ns | 140 ns | bias |
-| VCMH and VCMC ripple while converting | 2.60, 0.50 mV | 1.85, 0.36 mV | 3.57, 0.69 mV | bias rows | bias |
+| both VCM levels within 1 % after PD release | 53.8 ns | 72.0 ns | 48.6 ns | 140 ns | bias |
+| VCMH and VCMC ripple while converting | 2.61, 0.50 mV | 1.86, 0.36 mV | 3.58, 0.69 mV | bias rows | bias |
 | bias and VCM power, awake | 174 uW | | | 200 uW at tt | bias |
 | bias leakage in power-down | 15.4 nA | | | 200 nA at tt | bias |
 | PD release to a settled code, DC input at a code centre | 41 ns | 41 ns | 33 ns | 200 ns | wake |
 | supply current in power-down, clock running | 2.58 uA | | | 2 uA at tt (stretch, not met) | sleep |
 
-## Clocks and bit logic (run C)
+## Clocks and bit logic (run F, schematic)
 
 The clock generator's intervals are checked at each corner at -40, 27 and 105 C (bench clockgen); the worst of the nine runs of each is given.
 
@@ -123,40 +123,67 @@ The clock generator's intervals are checked at each corner at -40, 27 and 105 C 
 
 The bit logic (bench bitlogic: a seeded comparator pattern with late decisions on both deadlines) gave no wrong select or output bit at tt, ss or ff.
 
+## Drawn cells
+
+The hold and comparator cells are drawn by layout/hold.tcl and layout/comparator.tcl in Magic from the kit's device generators, with every wire drawn by the script; `make layout` writes build/layout/*.gds and `make plots` the pictures below (generated files). Each cell has a configuration of its own, signoff/hold.toml and signoff/comparator.toml, which runs the kit's KLayout DRC, LVS against the xschem netlist, capacitance extraction and one row on the extracted netlist. Figures from run F.
+
+| Cell | Size | Area | Wiring | DRC | LVS | Row on the extracted cell |
+|---|---|---|---|---|---|---|
+| hold | 32.3 x 38.6 um | 1244 um2 | 105 fF | 0 errors | match | stage gain 0.726 / 0.736 / 0.706 at tt / ss / ff, against 0.78 (not met) |
+| comparator | 19.3 x 73.4 um | 1419 um2 | 200 fF | 0 errors | match | decision at 5 mV, ss 1.08 V: 0.363 to 0.378 ns at -40 C, 0.412 to 0.427 ns at 105 C, against 1 ns |
+
+![hold cell](layout_hold.png) ![comparator cell](layout_comparator.png)
+
+The hold's two 100 fF capacitors of each side form one row A B B A, the switch row turns into itself under a half turn with its two gates exchanged, and each follower sits in its own n-well tied to its source. The comparator's input pair is a common centroid with end dummies in its own well, and the preamplifier and latch halves are mirrored, with p+ rings between the preamplifier and the latch. The design notes "Hold cell layout" and "Comparator layout" give the floorplans and every failure met.
+
+One whole sign-off run on the work tree (commit 0388e8f, 22 December 2026) simulated the extracted hold (with 175 fF capacitors, which the stage gain needs after extraction) and comparator in every stage of both chains. It gave these figures, where the schematic meets every row:
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| DNL, 256-sample ramp | 0.494 LSB | | | 0.5 LSB |
+| INL | 0.438 LSB | 1.185 LSB | 0.538 LSB | 1 LSB |
+| missing codes | 0 | 1 | 0 | 0 |
+| largest code error, 121.1 MHz sine | 1 LSB | | | 1 LSB |
+| signal to replica gain difference | 0.076 % | 0.349 % | 0.041 % | 0.3 % |
+| the same, alternating input | 1.68 % | 2.60 % | 1.77 % | 0.3 % |
+| comparator offset, 30 mismatch samples | 2.13 mV | | | 2 mV |
+
+comparator_op and comparator_overdrive could not run there, because they probe devices by their schematic names, and the late step of stage 2 (0.566 LSB at ff -40 C) and comparator_hold (one error at every corner) missed too; slice_extracted_ramp in signoff/pending lists them. A converted ramp sample cost 19.0 s of processor time at tt and 18.8 s at ff in that run, against 12.9 s and 12.1 s on the schematic in run F, with the machine loaded by other simulations during that run.
+
 ## Crossings
 
 Each block's shortest bench also ran once outside CI at ss 105 C, ff -40 C, ff 1.08 V 105 C and with the passives crossed against the transistors; the design note "Crossings of the corners" has the runs and their commands. Two rows miss there and are listed in signoff/pending: stage_gain is 0.774 at ss with best-case passives, and the bias leakage in power-down reaches 2.1 to 2.5 uA at ff 105 C.
 
-## Simulation cost (run C)
+## Simulation cost (run F)
 
-Processor seconds of every bench, summed over its runs at each corner, as printed by `python3 benches/cost.py build/signoff/adc` after run C. Each plain deck reports ngspice's analysis time; the runners of the whole converter and of the offset search report the processor time of their ngspice children. The last column is the bench's time-out in signoff/adc.toml, about three times the wall time of its longest run in the earlier whole sign-off run on the work tree, and at most the 120 minutes of CI.
+Processor seconds of every bench, summed over its runs at each corner, as printed by `python3 benches/cost.py build/signoff/adc` after run F. Each plain deck reports ngspice's analysis time; the runners of the whole converter and of the offset search report the processor time of their ngspice children. The last column is the bench's time-out in signoff/adc.toml.
 
 | Bench | Runs | tt (s) | ss (s) | ff (s) | All (s) | minutes |
 |---|---|---|---|---|---|---|
-| ramp | 3 | 3831 | 4960 | 3570 | 12361 | 120 |
-| wake | 3 | 1350 | 1900 | 1327 | 4577 | 120 |
-| latebit | 3 | 440 | 435 | 416 | 1290 | 30 |
-| latestep | 4 | | 687 | 578 | 1265 | 30 |
-| bitlogic | 3 | 297 | 434 | 292 | 1023 | 15 |
-| dynamic | 1 | 1017 | | | 1017 | 90 |
-| bias | 3 | 203 | 209 | 185 | 597 | 20 |
-| tie | 2 | 225 | 349 | | 574 | 25 |
-| chains | 3 | 193 | 179 | 181 | 553 | 20 |
-| chains_alternating | 3 | 184 | 180 | 170 | 534 | 20 |
-| clockgen | 9 | 106 | 118 | 103 | 327 | 5 |
-| offset | 30 | 175 | | | 175 | 3 |
-| stage_mismatch | 20 | 134 | | | 134 | 2 |
-| holdstage | 3 | 25 | 38 | 44 | 107 | 5 |
-| sleep | 1 | 80 | | | 80 | 10 |
-| comparator_hold | 4 | | 15 | 13 | 29 | 3 |
+| ramp | 3 | 3309 | 4352 | 3099 | 10760 | 120 |
+| wake | 3 | 1169 | 1650 | 1138 | 3957 | 120 |
+| latebit | 3 | 387 | 387 | 367 | 1141 | 30 |
+| latestep | 4 | | 607 | 477 | 1084 | 30 |
+| bitlogic | 3 | 268 | 363 | 271 | 902 | 15 |
+| dynamic | 1 | 857 | | | 857 | 90 |
+| chains | 3 | 176 | 175 | 165 | 516 | 20 |
+| tie | 2 | 202 | 310 | | 512 | 25 |
+| bias | 3 | 161 | 161 | 146 | 468 | 20 |
+| chains_alternating | 3 | 162 | 153 | 143 | 457 | 20 |
+| clockgen | 9 | 92 | 105 | 85 | 281 | 5 |
+| offset | 30 | 148 | | | 148 | 3 |
+| stage_mismatch | 20 | 124 | | | 124 | 2 |
+| holdstage | 3 | 29 | 33 | 26 | 87 | 5 |
+| sleep | 1 | 70 | | | 70 | 10 |
+| comparator_hold | 4 | | 15 | 14 | 30 | 3 |
 | comparator_overdrive | 2 | | 13 | | 13 | 2 |
-| comparator_op | 8 | | 2 | 2 | 3 | 1 |
-| comparator | 2 | | 2 | | 2 | 2 |
+| comparator | 2 | | 3 | | 3 | 2 |
+| comparator_op | 8 | | 1 | 2 | 3 | 1 |
 | sampler | 2 | | | 2 | 2 | 2 |
 | comparator_noise | 1 | | | | 0 | 1 |
-| all | | | | | 24665 | |
+| all | | | | | 21415 | |
 
-Run C took 2,572 s (43 minutes) on 8 cores from the clone to its last line: 2,483 s for the specification's simulations and 72 s for the two planted faults, within the aim of 45 minutes. The 24,665 s of processor time would take about 103 minutes on 4 cores, within the 120 minutes of CI but not within the aim. The ramp (12,361 s) and the wake-up runs (4,577 s, 50 cycles from a cold start) are 69 % of the processor time, and the slow corner's ramp chunks, about 1,240 s each, set the wall time. One converted sample of the ramp costs 15.0 s of processor time at tt, 19.4 s at ss and 14.0 s at ff, pre-roll included, and the sine record 15.9 s at tt. Processor time grows with the load on the machine: the earlier whole run, beside other simulations, took 33,732 s for the same benches.
+Run F took 2,244 s (37 minutes) on 8 cores from the clone to its last line, the two drawn cells' configurations included (about 30 s), within the aim of 45 minutes. Its 21,415 s of processor time would take about 90 minutes on 4 cores. One converted sample of the ramp costs 12.9 s of processor time at tt, 17.0 s at ss and 12.1 s at ff, pre-roll included, and the sine record 13.4 s at tt. Processor time grows with the load on the machine: the run with the extracted slice, beside other simulations, took 19.0 s a ramp sample at tt and 18.8 s at ff.
 
 ## Open items
 
