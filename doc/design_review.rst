@@ -3,11 +3,11 @@ Design review
 
 Findings R1 to R13 and the later cases S1 to S3 come from the design review of the plan, written from
 the specification and the plan with concrete cases before any circuit was drawn. R14 to R23 come from the
-design review of the first circuit on transistors, S4 from the work on the corners, and L1 to L4 from
-the drawn slice and a sign-off run with its hold and comparator extracted in every stage. Each is listed
-with the failing case, the fix that the design carries and the run or test that covers it. Figures of R and S
-come from the schematic netlists and those of L from the extracted cells; the run that made each is named
-in the datasheet or the design note named.
+design review of the first circuit on transistors, S4 from the work on the corners, S5 from a ramp with
+an uneven clock, and L1 to L4 from the drawn slice and a sign-off run with its hold and comparator
+extracted in every stage. Each is listed with the failing case, the fix that the design carries and the
+run or test that covers it. Figures of R and S come from the schematic netlists and those of L from the
+extracted cells; the run that made each is named in the datasheet or the design note named.
 
 .. list-table::
    :header-rows: 1
@@ -207,9 +207,9 @@ in the datasheet or the design note named.
      - bench ``clockgen``, row ``clock_late_after_deadline``; bench ``latestep``, row
        ``late_select_order``; bench ``bitlogic`` (one late decision in its pattern)
    * - S2
-     - The comparator offset is held to 2 mV sigma at its node N, where the signal is attenuated. One LSB
-       is about 1.2 mV at N of stage 6, so the 1.58 mV sigma of the offset bench (signoff run, tt, schematic) is 1.3 LSB at the input, and
-       a typical die has missing codes while every ramp (run without mismatch) passes.
+     - The comparator offset is held to 2 mV sigma at its node N, where the signal is attenuated.
+       Referred to the converter input, the stage-6 offset is several LSB sigma, so a typical untrimmed
+       die has missing codes while every ramp (run without mismatch) passes.
      - fails dnl, inl and missing_codes on silicon
      - Not built yet. Each stage's offset is to be budgeted referred to the input, and every comparator
        is to get a trim input covering three sigma of that offset, tied to a neutral level until the
@@ -220,10 +220,10 @@ in the datasheet or the design note named.
        to the two hold gates of stage 3 is about 5.5 mV, 1 LSB at that stage, and passes DRC, LVS, the
        decision row and the schematic ramp.
      - fails dnl and missing_codes after layout
-     - One whole sign-off run simulated the extracted hold and comparator in every stage of both chains,
-       the ramp at every corner and the sine at tt among them, and found the imbalance that the case
-       foresaw (L2) and the comparator's (L4). The converter still runs on the schematics, because the
-       extracted slice misses rows (L1, L3).
+     - One whole sign-off run simulated the extracted hold (175 fF, not shipped) and comparator in every
+       stage of both chains, the ramp at every corner and the sine at tt among them, and found the
+       imbalance that the case foresaw (L2) and the comparator's (L4). The shipped layouts, extracted into the chain, miss DNL,
+       INL and missing codes, so the converter still runs on the schematics (L1, L3).
      - hold and comparator configurations (drc, lvs, pex); listed in signoff/pending as
        ``slice_extracted_ramp``
    * - S4
@@ -236,6 +236,12 @@ in the datasheet or the design note named.
        it resets.
      - bench ``clockgen``, rows ``clock_compare_after_deadline``, ``clock_compare_before_hold``; bench
        ``chains_alternating``
+   * - S5
+     - The CLK edges set the odd and even phases, so at 45 % duty cycle the ss ramp (1.08 V, -40 C)
+       misses a code.
+     - fails missing_codes
+     - None. CLK is specified at 50 % duty cycle.
+     - no testbench runs another duty cycle
    * - L1
      - The schematic carried no wiring on the hold gates. Extracted, they carry about 14 fF more (6.8 fF
        between GP and GN, 5 fF to VSS), and the stage gain fell from 0.802 to 0.697 at tt and from 0.788
@@ -261,8 +267,8 @@ in the datasheet or the design note named.
      - bench ``chains_alternating``, row ``replica_gain_alternating``
    * - L4
      - The comparator's latch clocks dropped beside the LP and LN risers, one on each side, and left a
-       systematic offset of -0.66, -0.24 and -1.15 mV at tt, ss and ff (about one LSB at N of stage 6
-       at ff): the ramp lost 26 codes at ff.
+       systematic offset of -0.66, -0.24 and -1.15 mV at tt, ss and ff (more than one LSB at N of stage
+       6 at ff): the ramp lost 26 codes at ff.
      - fails missing_codes, dnl and inl
      - Both clock outputs 1.5 um further out and CK2 under both risers; 0.18, 0.16 and 0.37 mV
        (design note "Comparator layout").

@@ -32,14 +32,15 @@ switches, capacitors and followers as the sample and shares its gain.
 | hold stage gain, extracted hold, tt / ff | 0.726 / 0.706 | 0.78 (not met) | run F, hold configuration |
 | comparator offset sigma, 30 samples, tt | 1.83 mV | 2 mV | run F, offset |
 | PD release to settled code, tt / ss / ff | 41 / 41 / 33 ns | 200 ns | run F, wake |
-| power-down current, tt | 2.58 uA | 2 uA (stretch) | run F, sleep |
+| power-down current, tt, average over 8 to 48 ns after the supplies rise, while still falling | 2.58 uA | 2 uA (stretch) | run F, sleep |
 
 Every figure of the converter is from the schematic (xschem netlists of the leaf cells with junction areas
 and estimated wire loads, SPICE above them) simulated in ngspice 45 with the kit's PSP models. The hold and
 comparator cells are drawn in Magic, pass the kit's DRC and LVS, and their own rows run on their extracted
-layouts (the decision row above; the hold's stage gain of 0.706 at ff, extracted, is not met yet). A sign-off
-run with the extracted slice in every stage missed several rows, so the converter's testbenches keep the
-schematics for now (doc/datasheet.md, section Drawn cells). Run F is the CI run (`.ci/run`) of 22 December
+layouts (the decision row above; the hold's stage gain of 0.706 at ff, extracted, is not met yet). The
+shipped layouts of both cells, extracted into every stage of both chains, miss DNL at tt, and INL and missing
+codes at ss and ff and at ss 105 C and ff -40 C, so the converter's testbenches keep the schematics for now
+(doc/datasheet.md, section Drawn cells). Run F is the CI run (`.ci/run`) of 22 December
 2026 on a clean clone of this revision, with an empty HOME, on 8 cores; it ended SIGNOFF OPEN. doc/datasheet.md
 has the full set, and signoff/pending, which CI prints, lists the rows not met and the parts not built yet.
 

@@ -116,8 +116,8 @@ The supply current is 156 uA at tt, 1.2 V and 27 C while CLK is low (IB included
 
 ## Offset trim (not built yet)
 
-The offset that matters is the one referred to the converter input. One LSB at the input is about 1.2 mV at N of stage 6 (stage gains and the share of CS at N), so the offset sigma at N is more than one LSB there and about 0.5 LSB at stage 1. Each stage's offset is therefore budgeted referred to the input, and every comparator gets a trim input whose range covers three sigma of that offset. Until the trim is built the input is tied to its neutral level, and the drawn comparator carries it, so that adding the trim later changes neither the layout nor the loading of the comparator's nodes.
+The offset that matters is the one referred to the converter input. The signal reaches N of stage 6 through the gains of the stages ahead and the share of CS at N, so the offset sigma at N is several LSB there, referred to the input, and smaller at the earlier stages. Each stage's offset is therefore budgeted referred to the input, and every comparator gets a trim input whose range covers three sigma of that offset. Until the trim is built the input is tied to its neutral level, and the drawn comparator carries it, so that adding the trim later changes neither the layout nor the loading of the comparator's nodes.
 
-## Drawn slice in the chain (not built yet)
+## Drawn slice in the chain (not in the converter's testbenches yet)
 
 The drawn middle slice (comparator, hold capacitors, switches and follower) is extracted and run in the 256-sample ramp in place of its stage at every corner, in both the signal and the replica chain so that their gains still match. DRC, LVS and the extracted decision time alone do not show an imbalance between the two hold gates: 1 fF more coupling from the reset clock to one of them is about 5.5 mV, 1 LSB at stage 3.

@@ -23,7 +23,7 @@ The decision times below are from signoff run signoff/comparator.toml on the fir
 
 ## Offset from the latch clocks
 
-In the 256-sample ramp with the extracted comparator in every stage (whole sign-off run on the work tree, before the change below), the typical corner lost 2 codes and the fast corner 26, where the schematic had lost none: at ff the last bit read 1 for nearly every sample. The offset testbench without mismatch (signoff sim offset --samples 0) gave a systematic offset of -0.66 mV at tt, -0.24 mV at ss and -1.15 mV at ff, against about 1.2 mV for one LSB at N of stage 6. The extraction showed why: CK2 dropped on Metal4 0.85 um beside the LN riser (1.39 fF to LN, 0.05 fF to LP), and CKB beside the LP riser. Both clocks move at the compare edge, in opposite directions, so each kick lands on one latch node alone.
+In the 256-sample ramp with the extracted comparator in every stage (whole sign-off run on the work tree, before the change below), the typical corner lost 2 codes and the fast corner 26, where the schematic had lost none: at ff the last bit read 1 for nearly every sample. The offset testbench without mismatch (signoff sim offset --samples 0) gave a systematic offset of -0.66 mV at tt, -0.24 mV at ss and -1.15 mV at ff, more than one LSB at N of stage 6. The extraction showed why: CK2 dropped on Metal4 0.85 um beside the LN riser (1.39 fF to LN, 0.05 fF to LP), and CKB beside the LP riser. Both clocks move at the compare edge, in opposite directions, so each kick lands on one latch node alone.
 
 Both clock outputs now drop 1.7 and 1.5 um outside the risers, and CK2 runs on under both risers to the far side of the axis. The nominal offset is 0.18 mV at tt, 0.16 mV at ss and 0.37 mV at ff (same testbench). The tracks between the latch rows keep the order CKB, LN, LP: with CKB in the middle the offset was 0.82, 0.49 and 1.30 mV, because CKB then lay beside LP along the whole track.
 

@@ -37,11 +37,13 @@ The fix is the half-turn symmetric switch row above, with a GP stub 2.95 um long
 
 ## Alternating input with 175 fF
 
-The larger capacitor costs accuracy on an alternating input. On the schematic, with the route load of 10 fF, chains_alternating at tt gave 0.668 % at 175 fF, and 0.459 % with the gate-to-gate switches at 6 um, against 0.124 % at 100 fF with the 25 fF estimate. The error grows along the chain (|s| short of |r| by 0.14 % at stage 1 and 0.50 % at stage 6), so it is a memory of the previous sample, and it grows with the hold capacitor and with the switches' resistance; these runs do not isolate its path. With the extracted cell, RST balanced and the other couplings not yet balanced, the testbench gave 1.87 % at tt (schematic comparator) and 2.70 % at ss (extracted comparator). At 100 fF with the symmetric row it gave 1.05 % at tt, and the hold testbench gave a stage gain of 0.730 at tt and 0.710 at ff. None of the capacitors tried meets both the stage gain and the alternating row with the followers' present current, and the power row (6.86 mW against 7 mW) leaves no current to add, so the drawn cell stays at 100 fF and the figures of the run below stand in slice_extracted_ramp in signoff/pending.
+The larger capacitor costs accuracy on an alternating input. On the schematic, with the route load of 10 fF, chains_alternating at tt gave 0.668 % at 175 fF, and 0.459 % with the gate-to-gate switches at 6 um, against 0.124 % at 100 fF with the 25 fF estimate. The error grows along the chain (|s| short of |r| by 0.14 % at stage 1 and 0.50 % at stage 6), so it is a memory of the previous sample, and it grows with the hold capacitor and with the switches' resistance; these runs do not isolate its path. With the extracted cell, RST balanced and the other couplings not yet balanced, the testbench gave 1.87 % at tt (schematic comparator) and 2.70 % at ss (extracted comparator). At 100 fF with the symmetric row it gave 1.05 % at tt, and the hold testbench gave a stage gain of 0.730 at tt and 0.710 at ff. None of the capacitors tried meets both the stage gain and the alternating row with the followers' present current, and the power row (6.86 mW against 7 mW) leaves no current to add, so the drawn cell stays at 100 fF.
 
 ## Converter with the extracted slice
 
-A whole sign-off run on the work tree with the extracted hold (175 fF, balanced as above) and comparator (after the change in the design note "Comparator layout") in every stage of both chains gave, against the schematic's run: DNL 0.494 LSB at tt, INL 0.438, 1.185 and 0.538 LSB with one missing code at ss, 1 LSB of code error on the 121 MHz sine, the chains 0.349 % at ss and 1.68 to 2.60 % on the alternating input, an offset sigma of 2.13 mV (1.83 mV on the schematic), the late step of stage 2 0.566 LSB at ff -40 C, and one hold error at every corner of comparator_hold. comparator_op and comparator_overdrive could not run, because they probe devices by their schematic names, which extraction renumbers. The converter's testbenches therefore keep the schematics of hold and comparator for now, and slice_extracted_ramp in signoff/pending carries these figures. One converted ramp sample cost 19.0 s of processor time at tt and 18.8 s at ff in that run (15.0 and 14.0 s on the schematic in the CI run of the previous revision), with the machine loaded by other simulations.
+With the shipped cell (100 fF) and the drawn comparator extracted into every stage of both chains, the ramp testbench misses DNL at tt, and INL and missing codes at ss and ff and at ss 105 C and ff -40 C, where the same ramps on the schematics meet both rows. The drawn hold's lower stage gain leaves less signal at the late stages, where the stage-6 comparator's systematic offset and decisions of stages 3 to 5 that reach the deadline latch too late move thresholds. The converter's testbenches therefore keep the schematics of hold and comparator, and slice_extracted_ramp in signoff/pending lists the misses.
+
+An earlier whole sign-off run on the work tree with the extracted hold at 175 fF (balanced as above), a cell that is not shipped, and comparator (after the change in the design note "Comparator layout") in every stage of both chains gave, against the schematic's run: DNL 0.494 LSB at tt, INL 0.438, 1.185 and 0.538 LSB with one missing code at ss, 1 LSB of code error on the 121 MHz sine, the chains 0.349 % at ss and 1.68 to 2.60 % on the alternating input, an offset sigma of 2.13 mV (1.83 mV on the schematic), the late step of stage 2 0.566 LSB at ff -40 C, and one hold error at every corner of comparator_hold. comparator_op and comparator_overdrive could not run, because they probe devices by their schematic names, which extraction renumbers. One converted ramp sample cost 19.0 s of processor time at tt and 18.8 s at ff in that run (15.0 and 14.0 s on the schematic in the CI run of the previous revision), with the machine loaded by other simulations.
 
 ## Failures met
 
