@@ -222,8 +222,9 @@ extracted cells; the run that made each is named in the datasheet or the design 
      - fails dnl and missing_codes after layout
      - One whole sign-off run simulated the extracted hold (175 fF, not shipped) and comparator in every
        stage of both chains, the ramp at every corner and the sine at tt among them, and found the
-       imbalance that the case foresaw (L2) and the comparator's (L4). The shipped layouts, extracted into the chain, miss DNL,
-       INL and missing codes, so the converter still runs on the schematics (L1, L3).
+       imbalance that the case foresaw (L2) and the comparator's (L4). The shipped layouts, extracted
+       into the chain, miss DNL, INL and missing codes in ramps run outside CI, so the converter still
+       runs on the schematics (L1, L3).
      - hold and comparator configurations (drc, lvs, pex); listed in signoff/pending as
        ``slice_extracted_ramp``
    * - S4

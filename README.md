@@ -39,8 +39,8 @@ and estimated wire loads, SPICE above them) simulated in ngspice 45 with the kit
 comparator cells are drawn in Magic, pass the kit's DRC and LVS, and their own rows run on their extracted
 layouts (the decision row above; the hold's stage gain of 0.706 at ff, extracted, is not met yet). The
 shipped layouts of both cells, extracted into every stage of both chains, miss DNL at tt, and INL and missing
-codes at ss and ff and at ss 105 C and ff -40 C, so the converter's testbenches keep the schematics for now
-(doc/datasheet.md, section Drawn cells). Run F is the CI run (`.ci/run`) of 22 December
+codes at ss and ff and at ss 105 C and ff -40 C in ramp runs made outside CI, so the converter's testbenches
+keep the schematics for now (doc/datasheet.md, section Drawn cells). Run F is the CI run (`.ci/run`) of 22 December
 2026 on a clean clone of this revision, with an empty HOME, on 8 cores; it ended SIGNOFF OPEN. doc/datasheet.md
 has the full set, and signoff/pending, which CI prints, lists the rows not met and the parts not built yet.
 

@@ -11,7 +11,7 @@ The converter's figures below come from the schematic: xschem netlists of the le
 | VDDA, VDDD, VSS | supply | 1.08 to 1.32 V, analog and digital, one ground |
 | INP, INN | input | 0.5 V peak-to-peak differential, common mode 0.5 to 0.7 V |
 | REFP, REFN | input | REFP - REFN = 0.25 V, common mode 0.6 V, constant |
-| CLK | input | 250 MHz, 50 % duty cycle as in every testbench, CMOS levels on VDDD. The two edges set the odd and even phases, and at 45 % duty cycle the ramp at ss, 1.08 V, -40 C misses a code (schematic). |
+| CLK | input | 250 MHz, 50 % duty cycle as in every testbench, CMOS levels on VDDD. The two edges set the odd and even phases, and at 45 % duty cycle a ramp at ss, 1.08 V, -40 C misses a code (schematic, run outside CI). |
 | PD | input | high for power-down, asynchronous |
 | DOUT[5:0] | output | offset binary, DOUT[5] is stage 1's bit, four cycles of latency |
 | READY | output | tied low until the wake-up sequencer is built |
@@ -63,7 +63,7 @@ Decision time against overdrive in the chain bench (comparator_overdrive), compa
 | ss -40 C | 0.400 ns | 0.415 ns | 0.460 ns | 0.497 ns | 0.591 ns |
 | ss 105 C | 0.457 ns | 0.485 ns | 0.543 ns | 0.594 ns | 0.719 ns |
 
-Offset is specified at the comparator's node N, where the signal has lost the gain of the stages ahead of it. Referred to the converter input, the stage-6 comparator's offset is several LSB sigma, so untrimmed dice miss codes, and the converter needs the offset trim that is planned (comparator_trim in signoff/pending).
+Offset is specified at the comparator's node N, where the signal has lost the gain of the stages ahead of it. Referred to the converter input, the stage-6 comparator's offset is several LSB sigma (run F's 1.83 mV against the gain from the input to N of stage 6, read off a schematic ramp at tt run outside CI), so untrimmed dice miss codes, and the converter needs the offset trim that is planned (comparator_trim in signoff/pending).
 
 ## Track, hold and chains (run F, schematic)
 
@@ -136,7 +136,7 @@ The hold and comparator cells are drawn by layout/hold.tcl and layout/comparator
 
 The hold's two 100 fF capacitors of each side form one row A B B A, the switch row turns into itself under a half turn with its two gates exchanged, and each follower sits in its own n-well tied to its source. The comparator's input pair is a common centroid with end dummies in its own well, and the preamplifier and latch halves are mirrored, with p+ rings between the preamplifier and the latch. The design notes "Hold cell layout" and "Comparator layout" give the floorplans and every failure met.
 
-With the shipped layouts of both cells extracted into every stage of both chains, the ramp testbench misses DNL at tt, and INL and missing codes at ss and ff and at ss 105 C and ff -40 C, where the schematics meet both rows. The drawn hold's lower stage gain leaves less signal at the late stages, where the stage-6 comparator's systematic offset and decisions of stages 3 to 5 that reach the deadline latch too late move thresholds. comparator_op and comparator_overdrive cannot run on the extracted comparator, because they probe devices by their schematic names. The converter's testbenches therefore keep the schematics, and slice_extracted_ramp in signoff/pending lists the misses.
+With the shipped layouts of both cells extracted into every stage of both chains, the converter misses DNL at tt, and INL and missing codes at ss and ff and at ss 105 C and ff -40 C, where the same runs on the schematics meet both rows. These are ramp runs made outside CI (140 samples in half-LSB steps at ss and at ff -40 C, 128 samples at ff 105 C, 1/16-LSB steps about code 31 at tt), which no testbench in signoff/adc.toml repeats. The drawn hold's lower stage gain leaves less signal at the late stages, where the stage-6 comparator's systematic offset and decisions of stages 3 to 5 that reach the deadline latch too late move thresholds. comparator_op and comparator_overdrive cannot run on the extracted comparator, because they probe devices by their schematic names. The converter's testbenches therefore keep the schematics, and slice_extracted_ramp in signoff/pending lists the misses.
 
 ## Crossings
 

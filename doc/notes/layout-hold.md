@@ -41,7 +41,7 @@ The larger capacitor costs accuracy on an alternating input. On the schematic, w
 
 ## Converter with the extracted slice
 
-With the shipped cell (100 fF) and the drawn comparator extracted into every stage of both chains, the ramp testbench misses DNL at tt, and INL and missing codes at ss and ff and at ss 105 C and ff -40 C, where the same ramps on the schematics meet both rows. The drawn hold's lower stage gain leaves less signal at the late stages, where the stage-6 comparator's systematic offset and decisions of stages 3 to 5 that reach the deadline latch too late move thresholds. The converter's testbenches therefore keep the schematics of hold and comparator, and slice_extracted_ramp in signoff/pending lists the misses.
+With the shipped cell (100 fF) and the drawn comparator extracted into every stage of both chains, ramps run outside CI (140 samples in half-LSB steps at ss and at ff -40 C, 128 samples at ff 105 C, 1/16-LSB steps about code 31 at tt) miss DNL at tt, and INL and missing codes at ss and ff and at ss 105 C and ff -40 C, where the same ramps on the schematics meet both rows. No testbench in signoff/adc.toml repeats them. The drawn hold's lower stage gain leaves less signal at the late stages, where the stage-6 comparator's systematic offset and decisions of stages 3 to 5 that reach the deadline latch too late move thresholds. The converter's testbenches therefore keep the schematics of hold and comparator, and slice_extracted_ramp in signoff/pending lists the misses.
 
 An earlier whole sign-off run on the work tree with the extracted hold at 175 fF (balanced as above), a cell that is not shipped, and comparator (after the change in the design note "Comparator layout") in every stage of both chains gave, against the schematic's run: DNL 0.494 LSB at tt, INL 0.438, 1.185 and 0.538 LSB with one missing code at ss, 1 LSB of code error on the 121 MHz sine, the chains 0.349 % at ss and 1.68 to 2.60 % on the alternating input, an offset sigma of 2.13 mV (1.83 mV on the schematic), the late step of stage 2 0.566 LSB at ff -40 C, and one hold error at every corner of comparator_hold. comparator_op and comparator_overdrive could not run, because they probe devices by their schematic names, which extraction renumbers. One converted ramp sample cost 19.0 s of processor time at tt and 18.8 s at ff in that run (15.0 and 14.0 s on the schematic in the CI run of the previous revision), with the machine loaded by other simulations.
 
